@@ -1,0 +1,62 @@
+* integral nonlinearity, column line to S/H output, both gains
+
+.include analog/column.spice
+.include benches/pixel.spice
+.include benches/row_driver.spice
+
+* supplies
+Vdd vdd 0 {vdd}
+Vpix vpix 0 {vpix}
+
+* row driver and levels
+Xdrive sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd phi_cal phi_cal_b 0
++ row_driver rowvpix={vpix} rowvdd={vdd}
+Xlevels vref vthr vsh vped vcal 0 levels
+
+* gain forced: 8 for the warm-up and nine rows, then 1 for nine rows
+Vfg8 force_g8_d 0 pwl(0 {vdd} 80u {vdd} 80.002u 0)
+Vfg1 force_g1_d 0 pwl(0 0 80u 0 80.002u {vdd})
+Rfg8 force_g8_d force_g8 1k
+Rfg1 force_g1_d force_g1 1k
+
+* photocharge per row: warm-up, 0 to 70 mV in nine levels, 0 to 600 mV in nine levels
+Iph pd 0 pwl(0 0
++ 2.9u 0 2.91u 0.000n 3.29u 0.000n 3.3u 0
++ 10.9u 0 10.91u 0.000n 11.29u 0.000n 11.3u 0
++ 18.9u 0 18.91u 0.058n 19.29u 0.058n 19.3u 0
++ 26.9u 0 26.91u 0.117n 27.29u 0.117n 27.3u 0
++ 34.9u 0 34.91u 0.175n 35.29u 0.175n 35.3u 0
++ 42.9u 0 42.91u 0.233n 43.29u 0.233n 43.3u 0
++ 50.9u 0 50.91u 0.292n 51.29u 0.292n 51.3u 0
++ 58.9u 0 58.91u 0.350n 59.29u 0.350n 59.3u 0
++ 66.9u 0 66.91u 0.408n 67.29u 0.408n 67.3u 0
++ 74.9u 0 74.91u 0.467n 75.29u 0.467n 75.3u 0
++ 82.9u 0 82.91u 0.000n 83.29u 0.000n 83.3u 0
++ 90.9u 0 90.91u 0.500n 91.29u 0.500n 91.3u 0
++ 98.9u 0 98.91u 1.000n 99.29u 1.000n 99.3u 0
++ 106.9u 0 106.91u 1.500n 107.29u 1.500n 107.3u 0
++ 114.9u 0 114.91u 2.000n 115.29u 2.000n 115.3u 0
++ 122.9u 0 122.91u 2.627n 123.29u 2.627n 123.3u 0
++ 130.9u 0 130.91u 3.204n 131.29u 3.204n 131.3u 0
++ 138.9u 0 138.91u 3.781n 139.29u 3.781n 139.3u 0
++ 146.9u 0 146.91u 4.358n 147.29u 4.358n 147.3u 0)
+
+* pixel and column line
+Xpixel col sel rst tx pd vpix 0 pixel
+Xline col 0 column_line
+
+* column under test
+Xcol col vcal phi_cal phi_cal_b phi_s phi_s_b phi_r phi_az phi_g clk force_g1 force_g8
++ phi_sh phi_shd vref vthr vsh vped out_cds g8 out out_ref gain8 vdd 0 vpix column
+
+* ADC bus load, 1.5 pF on each output
+XCbus out 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCbusref out_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+.save v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
+
+.control
+tran 5n 156.2u
+wrdata inl.dat v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
+.endc
+.end

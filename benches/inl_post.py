@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""INL figures from the forced-gain level sweep."""
+
+import os
+import sys
+
+import numpy as np
+
+import readout_post as readout
+
+FULL_SCALE = 0.6
+LEVELS = 9
+
+
+def best_fit_inl(steps, held):
+    """Greatest distance from the least-squares line, in % of 0.6 V."""
+    steps, held = np.asarray(steps, float), np.asarray(held, float)
+    if len(steps) < LEVELS:
+        raise readout.ReadoutError(f"{len(steps)} levels, at least {LEVELS} needed")
+    if np.ptp(steps) <= 0:
+        raise readout.ReadoutError("the levels do not span a range")
+    slope, intercept = np.polyfit(steps, held, 1)
+    residual = held - (slope * steps + intercept)
+    return float(np.max(np.abs(residual)) / FULL_SCALE * 100), float(slope)
+
+
+def figures(waves, gain8_rows, gain1_rows):
+    records = readout.rows_of(waves)
+    if len(records) < gain8_rows[-1] + 1 or len(records) < gain1_rows[-1] + 1:
+        raise readout.ReadoutError(f"only {len(records)} rows in the run")
+    values = {}
+    lines = []
+    for name, rows, forced in (("g8", gain8_rows, True), ("g1", gain1_rows, False)):
+        chosen = [records[row] for row in rows]
+        for record in chosen:
+            lines.append("row {:2d} gain8 {:d} step {:8.3f} mV held {:8.3f} mV".format(
+                record["row"], int(record["gain8"]), record["step"] * 1e3, record["held"] * 1e3))
+            if record["gain8"] != forced:
+                raise readout.ReadoutError(f"row {record['row']} did not take its forced gain")
+        inl, slope = best_fit_inl([r["step"] for r in chosen], [r["held"] for r in chosen])
+        values[f"inl_{name}_pct"] = inl
+        values[f"slope_{name}"] = slope
+    return lines, values
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(
+        os.environ.get("SIGNOFF_DIR", "."), "inl.dat")
+    try:
+        lines, values = figures(readout.load(path), range(1, 10), range(10, 19))
+    except readout.ReadoutError as error:
+        print(f"inl: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,23 @@
+* bench pixel and column line
+
+* 4T pixel on vpix
+* The photodiode is a charge source on pd: the bench pulls its photocharge out of pd while TX is high.
+.subckt pixel col sel rst tx pd vpix vss
+* reset device, gate pumped to 5.0 V for a near-hard reset
+XMRST vpix rst fd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* transfer gate
+XMTX fd tx pd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* source follower, 1 um for 10 uA at a modest V_GS
+XMSF vpix fd sf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* row select
+XMSEL sf sel col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire
+Cfd fd vss 1f
+Cpd pd vss 0.1f
+Csf sf vss 1f
+.ends pixel
+
+* column line, 2 pF of MIM (31.6 um square at 2 fF/um2)
+.subckt column_line col vss
+XCcol col vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+.ends column_line

@@ -1,0 +1,56 @@
+* whole-column readout over consecutive rows
+
+.include analog/column.spice
+.include benches/pixel.spice
+.include benches/row_driver.spice
+
+* supplies
+Vdd vdd 0 {vdd}
+Vpix vpix 0 {vpix}
+
+* row driver and levels
+Xdrive sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd phi_cal phi_cal_b 0
++ row_driver rowvpix={vpix} rowvdd={vdd}
+Xlevels vref vthr vsh vped vcal 0 levels
+
+* gain decision left to the comparator
+Vfg1 force_g1_d 0 0
+Vfg8 force_g8_d 0 0
+Rfg1 force_g1_d force_g1 1k
+Rfg8 force_g8_d force_g8 1k
+
+* photocharge per row, pulled from pd while TX is high
+* rows: warm-up, 0, 20, 50, 90, 300, 580 mV, overrange, 150, 55, 72, 0 mV
+Iph pd 0 pwl(0 0
++ 2.9u 0 2.91u 0n 3.29u 0n 3.3u 0
++ 10.9u 0 10.91u 0n 11.29u 0n 11.3u 0
++ 18.9u 0 18.91u 0.13n 19.29u 0.13n 19.3u 0
++ 26.9u 0 26.91u 0.33n 27.29u 0.33n 27.3u 0
++ 34.9u 0 34.91u 0.6n 35.29u 0.6n 35.3u 0
++ 42.9u 0 42.91u 2.1n 43.29u 2.1n 43.3u 0
++ 50.9u 0 50.91u 4.3n 51.29u 4.3n 51.3u 0
++ 58.9u 0 58.91u 7.6n 59.29u 7.6n 59.3u 0
++ 66.9u 0 66.91u 1.0n 67.29u 1.0n 67.3u 0
++ 74.9u 0 74.91u 0.37n 75.29u 0.37n 75.3u 0
++ 82.9u 0 82.91u 0.48n 83.29u 0.48n 83.3u 0
++ 90.9u 0 90.91u 0n 91.29u 0n 91.3u 0)
+
+* pixel and column line
+Xpixel col sel rst tx pd vpix 0 pixel
+Xline col 0 column_line
+
+* column under test
+Xcol col vcal phi_cal phi_cal_b phi_s phi_s_b phi_r phi_az phi_g clk force_g1 force_g8
++ phi_sh phi_shd vref vthr vsh vped out_cds g8 out out_ref gain8 vdd 0 vpix column
+
+* ADC bus load, 1.5 pF on each output
+XCbus out 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCbusref out_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+.save v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
+
+.control
+tran 5n 100.2u
+wrdata readout.dat v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
+.endc
+.end

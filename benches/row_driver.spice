@@ -1,0 +1,58 @@
+* bench row driver and reference levels
+
+* pixel rows, 8 us period, 2 ns edges through 1 kOhm
+.subckt row_driver sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd
++ phi_cal phi_cal_b vss
++ params: rowvpix=3.3 rowvdd=1.8 clkhigh=0.5u
+
+* column-line phases at vpix
+Vsel sel_d vss pulse(0 {rowvpix} 0 2n 2n 7.996u 8u)
+Vtx tx_d vss pulse(0 {rowvpix} 2.8u 2n 2n 0.598u 8u)
+Vphis phi_s_d vss pwl(0 0 0.2u 0 0.202u {rowvpix} 2.6u {rowvpix} 2.602u 0 4.2u 0 4.202u {rowvpix}
++ 6.9u {rowvpix} 6.902u 0 8u 0) r=0
+Vphisb phi_s_b_d vss pwl(0 {rowvpix} 0.2u {rowvpix} 0.202u 0 2.6u 0 2.602u {rowvpix} 4.2u {rowvpix}
++ 4.202u 0 6.9u 0 6.902u {rowvpix} 8u {rowvpix}) r=0
+Vcal phi_cal_d vss 0
+Vcalb phi_cal_b_d vss {rowvpix}
+
+* reset at the row driver's pumped level
+Vrst rst_d vss pulse(0 5.0 0.2u 2n 2n 0.798u 8u)
+
+* core phases at vdd
+Vphir phi_r_d vss pulse(0 {rowvdd} 0.2u 2n 2n 2.198u 8u)
+Vphiaz phi_az_d vss pulse(0 {rowvdd} 0.2u 2n 2n 2.298u 8u)
+Vclk clk_d vss pulse(0 {rowvdd} 3.9u 2n 2n {clkhigh-2n} 8u)
+Vphig phi_g_d vss pulse(0 {rowvdd} 4.0u 2n 2n 2.898u 8u)
+Vphish phi_sh_d vss pulse(0 {rowvdd} 4.2u 2n 2n 1.398u 8u)
+Vphishd phi_shd_d vss pulse(0 {rowvdd} 4.2u 2n 2n 1.448u 8u)
+
+* driver impedance
+Rsel sel_d sel 1k
+Rtx tx_d tx 1k
+Rphis phi_s_d phi_s 1k
+Rphisb phi_s_b_d phi_s_b 1k
+Rcal phi_cal_d phi_cal 1k
+Rcalb phi_cal_b_d phi_cal_b 1k
+Rrst rst_d rst 1k
+Rphir phi_r_d phi_r 1k
+Rphiaz phi_az_d phi_az 1k
+Rclk clk_d clk 1k
+Rphig phi_g_d phi_g 1k
+Rphish phi_sh_d phi_sh 1k
+Rphishd phi_shd_d phi_shd 1k
+.ends row_driver
+
+* reference levels through 1 kOhm
+.subckt levels vref vthr vsh vped vcal vss
++ params: lvref=0.75 lthreshold=0.063 lvsh=0.65 lpedestal=0.028 lvcal=1.6
+Vvref vref_d vss {lvref}
+Vvthr vthr_d vss {lvref-lthreshold}
+Vvsh vsh_d vss {lvsh}
+Vvped vped_d vss {lvsh+lpedestal}
+Vvcal vcal_d vss {lvcal}
+Rvref vref_d vref 1k
+Rvthr vthr_d vthr 1k
+Rvsh vsh_d vsh 1k
+Rvped vped_d vped 1k
+Rvcal vcal_d vcal 1k
+.ends levels
