@@ -21,25 +21,25 @@ Rfg1 force_g1_d force_g1 1k
 
 * photocharge per row: warm-up, 0 to 70 mV in nine levels, 0 to 600 mV in nine levels
 Iph pd 0 pwl(0 0
-+ 2.9u 0 2.91u 0.000n 3.29u 0.000n 3.3u 0
-+ 10.9u 0 10.91u 0.000n 11.29u 0.000n 11.3u 0
-+ 18.9u 0 18.91u 0.058n 19.29u 0.058n 19.3u 0
-+ 26.9u 0 26.91u 0.117n 27.29u 0.117n 27.3u 0
-+ 34.9u 0 34.91u 0.175n 35.29u 0.175n 35.3u 0
-+ 42.9u 0 42.91u 0.233n 43.29u 0.233n 43.3u 0
-+ 50.9u 0 50.91u 0.292n 51.29u 0.292n 51.3u 0
-+ 58.9u 0 58.91u 0.350n 59.29u 0.350n 59.3u 0
-+ 66.9u 0 66.91u 0.408n 67.29u 0.408n 67.3u 0
-+ 74.9u 0 74.91u 0.467n 75.29u 0.467n 75.3u 0
-+ 82.9u 0 82.91u 0.000n 83.29u 0.000n 83.3u 0
-+ 90.9u 0 90.91u 0.500n 91.29u 0.500n 91.3u 0
-+ 98.9u 0 98.91u 1.000n 99.29u 1.000n 99.3u 0
-+ 106.9u 0 106.91u 1.500n 107.29u 1.500n 107.3u 0
-+ 114.9u 0 114.91u 2.000n 115.29u 2.000n 115.3u 0
-+ 122.9u 0 122.91u 2.627n 123.29u 2.627n 123.3u 0
-+ 130.9u 0 130.91u 3.204n 131.29u 3.204n 131.3u 0
-+ 138.9u 0 138.91u 3.781n 139.29u 3.781n 139.3u 0
-+ 146.9u 0 146.91u 4.358n 147.29u 4.358n 147.3u 0)
++ 2.9u 0 2.91u 0.00n 3.29u 0.00n 3.3u 0
++ 10.9u 0 10.91u 0.00n 11.29u 0.00n 11.3u 0
++ 18.9u 0 18.91u 0.54n 19.29u 0.54n 19.3u 0
++ 26.9u 0 26.91u 0.95n 27.29u 0.95n 27.3u 0
++ 34.9u 0 34.91u 1.42n 35.29u 1.42n 35.3u 0
++ 42.9u 0 42.91u 1.90n 43.29u 1.90n 43.3u 0
++ 50.9u 0 50.91u 2.35n 51.29u 2.35n 51.3u 0
++ 58.9u 0 58.91u 2.81n 59.29u 2.81n 59.3u 0
++ 66.9u 0 66.91u 3.26n 67.29u 3.26n 67.3u 0
++ 74.9u 0 74.91u 3.71n 75.29u 3.71n 75.3u 0
++ 82.9u 0 82.91u 0.00n 83.29u 0.00n 83.3u 0
++ 90.9u 0 90.91u 3.97n 91.29u 3.97n 91.3u 0
++ 98.9u 0 98.91u 7.56n 99.29u 7.56n 99.3u 0
++ 106.9u 0 106.91u 10.92n 107.29u 10.92n 107.3u 0
++ 114.9u 0 114.91u 14.25n 115.29u 14.25n 115.3u 0
++ 122.9u 0 122.91u 17.45n 123.29u 17.45n 123.3u 0
++ 130.9u 0 130.91u 20.65n 131.29u 20.65n 131.3u 0
++ 138.9u 0 138.91u 23.79n 139.29u 23.79n 139.3u 0
++ 146.9u 0 146.91u 26.94n 147.29u 26.94n 147.3u 0)
 
 * pixel and column line
 Xpixel col sel rst tx pd vpix 0 pixel

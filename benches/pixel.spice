@@ -11,6 +11,9 @@ XMTX fd tx pd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 XMSF vpix fd sf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * row select
 XMSEL sf sel col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* floating diffusion, 10 fF so that the junction leakage of its two devices (a few pA) drifts it
+* by well under 1 mV/us
+XCfd fd vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * wire
 Cfd fd vss 1f
 Cpd pd vss 0.1f

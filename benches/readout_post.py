@@ -8,8 +8,9 @@ import sys
 import numpy as np
 
 ROW = 8e-6
-T_RESET = 2.58e-6
-T_SIGNAL = 6.85e-6
+# column at the opening of phi_r, and when the S/H takes its sample
+T_RESET = 2.39e-6
+T_SIGNAL = 5.59e-6
 T_READ = ROW + 4.15e-6
 ADC_SPAN = 0.6
 ADC_CODES = 4096

@@ -1,0 +1,60 @@
+* column bias
+
+.subckt bias vbn vbc ib_ota ib_cmp ib_sh vdd vss
+
+* beta multiplier, 2.5 uA a branch, long devices for supply rejection
+XMpa top vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMpb vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMna vn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnb1 bottom vn source vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnb2 bottom vn source vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnb3 bottom vn source vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnb4 bottom vn source vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* supply cascodes
+* Each mirror's free drain is cascoded by a wide lvt device driven from the opposite diode, so
+* neither drain follows vdd. Without them the current moved 2.4% over the last 10% of a ramp.
+XMpc vn vp top vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMnc vp vn bottom vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* degeneration, sets the current
+XRs source vss vss sky130_fd_pr__res_high_po_0p35 l=25.7
+
+* start-up
+* The pull-up is long so that its trickle stays small. Once vn rises, Mss holds kick low and
+* Msk releases vp.
+XMsu kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMss kick vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsk vp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* block currents, two units for 5 uA each
+XMo1 ib_ota vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMo2 ib_ota vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMo3 ib_cmp vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMo4 ib_cmp vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMo5 ib_sh vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMo6 ib_sh vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* sink gate stacks, one unit each
+XMob vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMoc vbc vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* vbn, one unit of the sink's cascode over one unit of its current device
+XMbc vbn vbc mirror vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbn mirror vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* vbc, diode over a narrow device in triode that sets the current device's drain near 0.2 V
+XMcd vbc vbc drop vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMct drop vbc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* decoupling
+* vbn is shared, and each sink gate draws charge from it when a calibration row ends. The
+* 1 pF keeps that dip near 35 mV, back within 1 mV in about 0.14 us.
+XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* wire
+Cw_vp vp vss 5f
+Cw_vn vn vss 3f
+Cw_source source vss 2f
+.ends bias

@@ -1,0 +1,98 @@
+* sample and hold
+
+.subckt sample_hold in vref vsh vped phi_sh phi_shd g8 out out_ref gain8 ib vdd vss
+
+* sample phase buffers
+XIsb1 sh_b phi_sh vdd vss sample_hold_inverter
+XIsb2 sh sh_b vdd vss sample_hold_inverter
+
+* far-plate break before make
+* Each enable waits for the other side's gate to be off, seen through two slow inverters, so
+* the two far-plate switches never conduct together.
+XIdb1 shd_b phi_shd vdd vss sample_hold_inverter
+XNin track_x shd_b ref_late vdd vss sample_hold_nor
+XIin1 in_on_b track_x vdd vss sample_hold_inverter
+XIin2 in_on in_on_b vdd vss sample_hold_inverter
+XNref ref_on phi_shd in_late vdd vss sample_hold_nor
+XDin in_late in_on vdd vss sample_hold_delay
+XDref ref_late ref_on vdd vss sample_hold_delay
+
+* far plate to in, lvt gate for 0.72 to 1.40 V at 1.71 V
+XMfin in in_on plate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfip in in_on_b plate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* far plate to vref
+XMfref vref ref_on plate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold capacitor, 22.2 um square for 1 pF
+XCh plate gate sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* attenuation capacitor, sets the gain near 0.87 with the gate parasitics
+XCatt gate vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+
+* gate to vsh, standard-threshold and long so the held gate leaks little at 105 C
+XMgate vsh sh gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bias mirror, 5 uA in from ib, 2.5 uA into the load diode
+XMnd1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnd2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnm pload ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpd pload pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* follower loads, six and two units of the diode, wide for 0.3 V of headroom at 1.71 V
+* Keep L at 1 um. The load drains kick pload when the output steps at hold, and with 2 um
+* the slower line left 130 uV of error at 5.8 us at the slow corner.
+XMlm1 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlm2 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlm3 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlm4 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlm5 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlm6 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlr1 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlr2 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* main follower, three units of the replica, well on source, L of 1 um for output resistance
+XMf1 vss gate out out sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMf2 vss gate out out sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMf3 vss gate out out sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* replica follower on vped
+XMfr vss vped out_ref out_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* gain bit latch, transparent while phi_sh is high
+XMgn g8 sh bit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMgp g8 sh_b bit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIl1 bit_b bit vdd vss sample_hold_inverter
+XIl2 keep bit_b vdd vss sample_hold_inverter
+XMkn keep sh_b bit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMkp keep sh bit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIl3 gain8 bit_b vdd vss sample_hold_inverter
+
+* wire
+Cw_gate gate vss 3f
+Cw_plate plate vss 5f
+Cw_out out vss 5f
+Cw_ref out_ref vss 5f
+Cw_pload pload vss 2f
+.ends sample_hold
+
+* minimum inverter
+.subckt sample_hold_inverter y a vdd vss
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends sample_hold_inverter
+
+* two-input nor
+.subckt sample_hold_nor y a b vdd vss
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+.ends sample_hold_nor
+
+* two slow inverters in series
+.subckt sample_hold_delay y a vdd vss
+XMn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends sample_hold_delay

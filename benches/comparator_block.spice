@@ -1,0 +1,124 @@
+* comparator hold, overrides and kickback
+
+.include benches/pixel.spice
+
+* Use Gear, because trapezoidal ringing on the latch nodes can flip g8 for a fraction of a ns.
+.option method=gear reltol=1e-4
+
+* supplies and bias
+* The bias stand-in follows the bias block's output (4.95, 3.61 and 6.92 uA at tt, ss_cold and
+* ff_hot), and the corner is told by its supply.
+Vdd vdd 0 {vdd}
+.param ibias = {vdd < 1.75 ? 3.61u : (vdd > 1.85 ? 6.92u : 4.95u)}
+Iib vdd ib {ibias}
+
+* reference levels through 1 kOhm
+.param vreset = 1.65
+Vvref vref_d 0 0.75
+Vvthr vthr_d 0 0.687
+Rvref vref_d vref 1k
+Rvthr vthr_d vthr 1k
+
+* row phases, 8 us rows, strobe 3.9 to 4.4 us
+Vphiaz phi_az_d 0 pulse(0 {vdd} 0.2u 2n 2n 2.298u 8u)
+Vclk clk_d 0 pulse(0 {vdd} 3.9u 2n 2n 0.498u 8u)
+Rphiaz phi_az_d phi_az 1k
+Rclk clk_d clk 1k
+
+* overrides, force_g8 in row 3 and force_g1 in row 4
+Vfg8 force_g8_d 0 pwl(0 0 16u 0 16.002u {vdd} 24u {vdd} 24.002u 0)
+Vfg1 force_g1_d 0 pwl(0 0 24u 0 24.002u {vdd})
+Rfg1 force_g1_d force_g1 1k
+Rfg8 force_g8_d force_g8 1k
+
+* column source, steps of 30, 100, 100 and 30 mV in rows 1 to 4
+Vcol col_d 0 pwl(0 {vreset} 2.8u {vreset} 3.4u {vreset-0.030} 8u {vreset-0.030} 8.2u {vreset}
++ 10.8u {vreset} 11.4u {vreset-0.100} 16u {vreset-0.100} 16.2u {vreset}
++ 18.8u {vreset} 19.4u {vreset-0.100} 24u {vreset-0.100} 24.2u {vreset}
++ 26.8u {vreset} 27.4u {vreset-0.030} 32u {vreset-0.030})
+Rcol col_d col 5k
+Xline col 0 column_line
+
+* comparator
+Xdut col vref vthr phi_az clk force_g1 force_g8 g8 ib vdd 0 comparator
+
+* next-stage load on g8
+XL1N g8b g8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1P g8b g8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XL2N g8bb g8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2P g8bb g8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.save v(col) v(g8) i(vdd)
+.csparam vhalf = {vdd/2}
+.csparam ibias = {ibias}
+
+.control
+tran 1n 32u
+
+* read g8 before phi_g and at the end of the row, after 2.5 us of hold
+let expected = vector(4)
+let expected[0] = 1
+let expected[1] = 0
+let expected[2] = 1
+let expected[3] = 0
+let errors = 0
+let row = 0
+while row < 4
+  let tearly = row * 8u + 4.0u
+  let tlate = row * 8u + 6.9u
+  meas tran early find v(g8) at=$&tearly
+  meas tran late find v(g8) at=$&tlate
+  let bitearly = early > vhalf
+  let bitlate = late > vhalf
+  if bitearly <> expected[row]
+    let errors = errors + 1
+  end
+  if bitlate <> expected[row]
+    let errors = errors + 1
+  end
+  let row = row + 1
+end
+meas tran g8_dark find v(g8) at=6.9u
+meas tran g8_bright find v(g8) at=14.9u
+meas tran g8_forced_g8 find v(g8) at=22.9u
+meas tran g8_forced_g1 find v(g8) at=30.9u
+
+* time from the strobe edge to g8 in row 2, where g8 falls from 1
+meas tran decide_at when v(g8)=0.9 fall=1 from=11.89u to=12.3u
+let decide_ns = (decide_at - 11.901u) / 1n
+
+* kickback on the column, at both clk edges of rows 1 and 2
+meas tran rest1 find v(col) at=3.89u
+meas tran high1 max v(col) from=3.895u to=3.99u
+meas tran low1 min v(col) from=3.895u to=3.99u
+meas tran rest1f find v(col) at=4.39u
+meas tran high1f max v(col) from=4.395u to=4.49u
+meas tran low1f min v(col) from=4.395u to=4.49u
+meas tran rest2 find v(col) at=11.89u
+meas tran high2 max v(col) from=11.895u to=11.99u
+meas tran low2 min v(col) from=11.895u to=11.99u
+let kick = vector(6)
+let kick[0] = high1 - rest1
+let kick[1] = rest1 - low1
+let kick[2] = high1f - rest1f
+let kick[3] = rest1f - low1f
+let kick[4] = high2 - rest2
+let kick[5] = rest2 - low2
+let kickback_mv = 1000 * vecmax(kick)
+
+* preamplifier current, between strobes with clk low
+meas tran idd avg i(vdd) from=5u to=7.5u
+let ipre_ua = (-idd - ibias) / 1u
+
+echo "errors = $&errors"
+echo "g8_dark = $&g8_dark"
+echo "g8_bright = $&g8_bright"
+echo "g8_forced_g8 = $&g8_forced_g8"
+echo "g8_forced_g1 = $&g8_forced_g1"
+echo "decide_ns = $&decide_ns"
+echo "kickback_mv = $&kickback_mv"
+echo "ipre_ua = $&ipre_ua"
+quit 0
+.endc
+
+.end

@@ -1,0 +1,94 @@
+* comparator decision point
+
+.include benches/pixel.spice
+
+* Use Gear and a tight reltol. Trapezoidal ringing on the latch nodes, and the default tolerance
+* of about 2 mV on a node, each flip a strobe near the trip point.
+.option method=gear reltol=1e-4
+
+* supplies and bias
+* The bias stand-in follows the bias block's output (4.95, 3.61 and 6.92 uA at tt, ss_cold and
+* ff_hot), and the corner is told by its supply.
+Vdd vdd 0 {vdd}
+.param ibias = {vdd < 1.75 ? 3.61u : (vdd > 1.85 ? 6.92u : 4.95u)}
+Iib vdd ib {ibias}
+
+* reference levels through 1 kOhm
+.param vreset = 1.65
+Vvref vref_d 0 0.75
+Vvthr vthr_d 0 0.687
+Rvref vref_d vref 1k
+Rvthr vthr_d vthr 1k
+
+* auto-zero phase and strobes, one every 50 ns from 3.9 us
+Vphiaz phi_az_d 0 pulse(0 {vdd} 0.2u 2n 2n 2.298u 20u)
+Vclk clk_d 0 pulse(0 {vdd} 3.9u 2n 2n 18n 50n)
+Vfg1 force_g1_d 0 0
+Vfg8 force_g8_d 0 0
+Rphiaz phi_az_d phi_az 1k
+Rclk clk_d clk 1k
+Rfg1 force_g1_d force_g1 1k
+Rfg8 force_g8_d force_g8 1k
+
+* column source
+* The column falls with TX and then ramps, so strobe k (from 0) sees a step of 50 + k mV up to
+* 55 mV, 0.2 mV more a strobe up to 72 mV at k = 90, and 1 mV more a strobe up to 76 mV at k = 94.
+* The column lags its source by 10 ns, so the step is read on the column node itself.
+Vcol col_d 0 pwl(0 {vreset} 2.8u {vreset} 3.4u {vreset-0.040} 3.9u {vreset-0.050} 4.15u {vreset-0.055}
++ 8.4u {vreset-0.072} 8.6u {vreset-0.076} 8.65u {vreset-0.077})
+Rcol col_d col 5k
+Xline col 0 column_line
+
+* comparator
+Xdut col vref vthr phi_az clk force_g1 force_g8 g8 ib vdd 0 comparator
+
+* next-stage load on g8
+XL1N g8b g8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1P g8b g8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XL2N g8bb g8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2P g8bb g8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.save v(col) v(g8)
+
+.control
+tran 1n 8.65u
+
+* find the first strobe that gives gain 1
+let period = 50n
+let first = 3.9u
+let tflip = -1
+meas tran vaz find v(col) at=2.45u
+meas tran tflip when v(g8)=0.9 fall=1 from=3.89u
+meas tran g8end find v(g8) at=8.64u
+
+if tflip < first
+  echo error: g8 never fell from 1 to 0 on the staircase
+  quit 1
+end
+let strobe = floor((tflip - first) / period)
+if strobe < 1
+  echo error: g8 was 0 at the first strobe, the decision lies below the staircase
+  quit 1
+end
+if g8end > 0.9
+  echo error: g8 is 1 again at the last strobe
+  quit 1
+end
+let tafter = tflip + 10n
+meas tran g8after max v(g8) from=$&tafter to=8.64u
+if g8after > 0.9
+  echo error: g8 rose again after it fell, a glitch or a second crossing
+  quit 1
+end
+
+* read the column 1 ns into the strobe edge, on the strobe that flipped and the one before
+let tnow = first + strobe * period + 1n
+let tbefore = tnow - period
+meas tran cnow find v(col) at=$&tnow
+meas tran cbefore find v(col) at=$&tbefore
+let decision = 1000 * (vaz - (cnow + cbefore) / 2)
+echo "decision_mv = $&decision"
+quit 0
+.endc
+
+.end
