@@ -1,32 +1,27 @@
 * CDS gain and output offset at forced gain
 
+.include analog/column.spice
 .include benches/pixel.spice
 .include benches/row_driver.spice
 
-* Stand-in for the bias block: 5 uA at tt, scaled by the corner as the beta multiplier
-* would scale it (1.4 times less at ss). The sink stand-in follows the same factor.
-.param ibias = {vpix < 3.2 ? 5u/1.4 : (vpix > 3.4 ? 5u*1.4 : 5u)}
 .param vreset = 1.65
 
-* One column: row phases, column line, sink and bias stand-ins, CDS amplifier. A PWL
-* source through 5 kOhm stands in for the pixel, so that the steps are exact and the
-* first row carries no charge from the photodiode's start-up level.
-.subckt column_copy vdd vpix vss g8 col vref out params: step1=0 step2=0
+* One column with its own row phases and levels. A PWL source through 5 kOhm stands in
+* for the pixel, so that the steps are exact and the first row carries no charge from the
+* photodiode's start-up level. The gain is forced through the comparator's override.
+.subckt forced_column vdd vpix vss force_g8 force_g1 col vref out_cds params: step1=0 step2=0
 Xdrive sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd phi_cal phi_cal_b vss
 + row_driver rowvpix={vpix} rowvdd={vdd}
-Vref vref_d vss 0.75
-Rref vref_d vref 1k
-Iib vdd ib {ibias}
+Xlevels vref vthr vsh vped vcal vss levels
 Vcol col_d vss pwl(0 {vreset} 2.8u {vreset} 3.4u {vreset-step1} 8.2u {vreset-step1}
 + 8.3u {vreset} 10.8u {vreset} 11.4u {vreset-step2})
 Rcol col_d col 5k
 Xline col vss column_line
-Isink col vss {2*ibias}
-Xcds col vref phi_s phi_s_b phi_r phi_az phi_g g8 out ib vdd vss vpix cds_amp
-
-* S/H input stand-in, 1 pF
-XCsh out vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-.ends column_copy
+Xcol col vcal phi_cal phi_cal_b phi_s phi_s_b phi_r phi_az phi_g clk force_g1 force_g8
++ phi_sh phi_shd vref vthr vsh vped out_cds g8 out out_ref gain8 vdd vss vpix column
+XCbus out vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCbusref out_ref vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+.ends forced_column
 
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vpix}
@@ -34,12 +29,16 @@ Vpix vpix 0 {vpix}
 * column a: gain 8, steps of 20 mV and 60 mV
 Vg8_a g8_a_d 0 {vdd}
 Rg8_a g8_a_d g8_a 1k
-Xa vdd vpix 0 g8_a col_a vref_a out_a column_copy step1=0.02 step2=0.06
+Vg1_a g1_a_d 0 0
+Rg1_a g1_a_d g1_a 1k
+Xa vdd vpix 0 g8_a g1_a col_a vref_a out_a forced_column step1=0.02 step2=0.06
 
 * column b: no signal, gain 8 in the first row and gain 1 in the second
 Vg8_b g8_b_d 0 pwl(0 {vdd} 7.5u {vdd} 7.502u 0)
 Rg8_b g8_b_d g8_b 1k
-Xb vdd vpix 0 g8_b col_b vref_b out_b column_copy
+Vg1_b g1_b_d 0 pwl(0 0 7.5u 0 7.502u {vdd})
+Rg1_b g1_b_d g1_b 1k
+Xb vdd vpix 0 g8_b g1_b col_b vref_b out_b forced_column
 
 .save v(col_a) v(out_a) v(out_b) v(vref_b)
 

@@ -1,11 +1,10 @@
 * OTA loop gain in the gain-8, gain-1 and reset configurations
 
 .include benches/pixel.spice
+
+* Include the amplifier file for cds_array, which is wrapped here around a separate OTA.
 .include analog/cds_amp.spice
 
-* Stand-in for the bias block: 5 uA at tt, scaled by the corner as the beta multiplier
-* would scale it (1.4 times less at ss). The sink stand-in follows the same factor.
-.param ibias = {vpix < 3.2 ? 5u/1.4 : (vpix > 3.4 ? 5u*1.4 : 5u)}
 .param inject = 0
 
 * One configuration with its phases held. The loop is broken at the OTA output by a
@@ -28,8 +27,9 @@ Rphiaz phi_az_d phi_az 1k
 Rphig phi_g_d phi_g 1k
 Rg8 g8_d g8 1k
 
-* bias stand-in
-Iib vdd ib {ibias}
+* bias, with the comparator's reference input as a diode load
+Xbias vbn vbc ib ib_cmp ib_sh vdd vss bias
+XMcmp ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * pixel on its reset level, column line, sink stand-in
 Vsel sel_d vss {vpix}
@@ -40,7 +40,13 @@ Rrst rst_d rst 1k
 Rtx tx_d tx 1k
 Xpixel col sel rst tx pd vpix vss pixel
 Xline col vss column_line
-Isink col vss {2*ibias}
+Vcal vcal_d vss 1.6
+Rcal vcal_d vcal 1k
+Vphical phi_cal_d vss 0
+Vphicalb phi_cal_b_d vss {vpix}
+Rphical phi_cal_d phi_cal 1k
+Rphicalb phi_cal_b_d phi_cal_b 1k
+Xsink col vcal phi_cal phi_cal_b vbn vbc vpix vss column_sink
 
 * amplifier with the loop broken at the OTA output
 XOTA vref sum a ib vdd vss ota
@@ -49,16 +55,26 @@ Iprobe vss b dc 0 ac {inject}
 XARRAY col sum b phi_s phi_s_b phi_r phi_az phi_g g8 vdd vss vpix cds_array
 Rdc sum b 1e9
 
-* S/H input stand-in, 1 pF
-XCsh b vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* S/H tracking in the transfer, holding in the reset, with its bus loads
+Vvsh vsh_d vss 0.65
+Vvped vped_d vss 0.678
+Vphish phi_sh_d vss {transfer*vdd}
+Rvsh vsh_d vsh 1k
+Rvped vped_d vped 1k
+Rphish phi_sh_d phi_sh 1k
+Xsh b vref vsh vped phi_sh phi_sh g8 out out_ref gain8 ib_sh vdd vss sample_hold
+XCbus out vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCbusref out_ref vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 .ends loop_config
 
 * Open-loop OTA with its output held at a level by a slow DC loop, loaded by the
-* gain-8 load (1 pF S/H stand-in and C in series with Cin).
+* gain-8 load (1 pF of C_H and C in series with Cin).
 .subckt open_loop vdd vss params: level=0.75
 Vref vref_d vss 0.75 ac 1
 Rref vref_d vref 1k
-Iib vdd ib {ibias}
+Xbias vbn vbc ib ib_cmp ib_sh vdd vss bias
+XMcmp ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMsh ib_sh ib_sh vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XOTA vref inn out ib vdd vss ota
 Vlevel out shifted {level-0.75}
 Rhold shifted inn 1e9

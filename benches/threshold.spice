@@ -32,10 +32,10 @@ Rfg8 force_g8_d force_g8 1k
 
 * column source
 * The column falls with TX and then ramps, so strobe k (from 0) sees a step of 50 + k mV up to
-* 55 mV, 0.2 mV more a strobe up to 72 mV at k = 90, and 1 mV more a strobe up to 76 mV at k = 94.
+* 58 mV, 0.2 mV more a strobe up to 68 mV at k = 58, and 1 mV more a strobe up to 76 mV at k = 66.
 * The column lags its source by 10 ns, so the step is read on the column node itself.
-Vcol col_d 0 pwl(0 {vreset} 2.8u {vreset} 3.4u {vreset-0.040} 3.9u {vreset-0.050} 4.15u {vreset-0.055}
-+ 8.4u {vreset-0.072} 8.6u {vreset-0.076} 8.65u {vreset-0.077})
+Vcol col_d 0 pwl(0 {vreset} 2.8u {vreset} 3.4u {vreset-0.040} 3.9u {vreset-0.050} 4.3u {vreset-0.058}
++ 6.8u {vreset-0.068} 7.2u {vreset-0.076} 7.25u {vreset-0.077})
 Rcol col_d col 5k
 Xline col 0 column_line
 
@@ -48,10 +48,10 @@ XL1P g8b g8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XL2N g8bb g8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL2P g8bb g8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-.save v(col) v(g8)
+.save v(col) v(g8) v(xdut.inp) v(xdut.inn) v(xdut.outp) v(xdut.outm)
 
 .control
-tran 1n 8.65u
+tran 1n 7.25u
 
 * find the first strobe that gives gain 1
 let period = 50n
@@ -59,7 +59,7 @@ let first = 3.9u
 let tflip = -1
 meas tran vaz find v(col) at=2.45u
 meas tran tflip when v(g8)=0.9 fall=1 from=3.89u
-meas tran g8end find v(g8) at=8.64u
+meas tran g8end find v(g8) at=7.24u
 
 if tflip < first
   echo error: g8 never fell from 1 to 0 on the staircase
@@ -75,7 +75,7 @@ if g8end > 0.9
   quit 1
 end
 let tafter = tflip + 10n
-meas tran g8after max v(g8) from=$&tafter to=8.64u
+meas tran g8after max v(g8) from=$&tafter to=7.24u
 if g8after > 0.9
   echo error: g8 rose again after it fell, a glitch or a second crossing
   quit 1
@@ -87,7 +87,25 @@ let tbefore = tnow - period
 meas tran cnow find v(col) at=$&tnow
 meas tran cbefore find v(col) at=$&tbefore
 let decision = 1000 * (vaz - (cnow + cbefore) / 2)
+
+* take the preamplifier gain over the last four strobes before the flip
+let tgain = tnow - 3n
+let tgainbefore = tgain - 4 * period
+if strobe < 4
+  let tgainbefore = first - 3n
+end
+meas tran inp1 find v(xdut.inp) at=$&tgainbefore
+meas tran inn1 find v(xdut.inn) at=$&tgainbefore
+meas tran outp1 find v(xdut.outp) at=$&tgainbefore
+meas tran outm1 find v(xdut.outm) at=$&tgainbefore
+meas tran inp2 find v(xdut.inp) at=$&tgain
+meas tran inn2 find v(xdut.inn) at=$&tgain
+meas tran outp2 find v(xdut.outp) at=$&tgain
+meas tran outm2 find v(xdut.outm) at=$&tgain
+let gain = ((outp2 - outm2) - (outp1 - outm1)) / ((inp2 - inn2) - (inp1 - inn1))
+
 echo "decision_mv = $&decision"
+echo "preamp_gain = $&gain"
 quit 0
 .endc
 
