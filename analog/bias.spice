@@ -41,11 +41,16 @@ XMoc vbc vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=4
 
 * vbn, one unit of the sink's cascode over one unit of its current device
 XMbc vbn vbc mirror vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMbn mirror vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMbn mirror vbn bdegen vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* degeneration, one sink unit's share of the sink's resistor, also under the vbc stack
+* so that the cascode gate rises with the current device's source
+XRbd bdegen vss vss sky130_fd_pr__res_high_po_0p35 l=80
+XRcd cdegen vss vss sky130_fd_pr__res_high_po_0p35 l=80
 
 * vbc, diode over a narrow device in triode that sets the current device's drain near 0.2 V
 XMcd vbc vbc drop vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMct drop vbc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMct drop vbc cdegen vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling
 * vbn is shared, and each sink gate draws charge from it when a calibration row ends. The
@@ -57,4 +62,6 @@ XCbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 Cw_vp vp vss 5f
 Cw_vn vn vss 3f
 Cw_source source vss 2f
+Cw_bdegen bdegen vss 2f
+Cw_cdegen cdegen vss 2f
 .ends bias

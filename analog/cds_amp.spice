@@ -42,8 +42,13 @@ XRN sum phi_r out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * 7C to output, under 1.7 kOhm from 0.72 to 1.40 V
 * The lvt pair is needed at 1.71 V, where standard devices leave mid-range open. Its charge
 * lands on the summing node when phi_az falls, at both gains, and sets most of the offset.
-XON p7 on out vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XOP p7 on_b out vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XON p7r on out vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XOP p7r on_b out vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* 7C series resistor
+* 50 kOhm in series band-limits the OTA noise that 7C freezes when it is parked to near
+* 1.8 MHz. It costs gain 1 a time constant of 90 ns, which settles long before phi_sh falls.
+XR7 p7 p7r vss sky130_fd_pr__res_high_po_0p35 l=50
 
 * 7C shorted onto the summing node, minimum size because its charge at phi_g reaches gain 1 alone
 XSH p7 sh sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -90,5 +95,6 @@ XSB2P sh sh_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 CW1 sum vss 10f
 CW2 top vss 60f
 CW3 p7 vss 50f
+CW5 p7r vss 5f
 CW4 out vss 15f
 .ends cds_array

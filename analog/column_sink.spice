@@ -3,21 +3,33 @@
 .subckt column_sink col vcal phi_cal phi_cal_b vbn vbc vpix vss
 
 * cascode, four units of the bias stack, long for output resistance at -40 C
-XMc1 col vbc drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMc2 col vbc drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMc3 col vbc drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMc4 col vbc drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Its gate, not the current device's, is pulled to vss while phi_cal is high, so the filtered
+* gate below keeps its charge through calibration rows.
+XMc1 col cgate drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMc2 col cgate drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMc3 col cgate drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMc4 col cgate drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * current device, four units of the bias stack, small gate to limit the charge taken from vbn
-XMs1 drain sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMs2 drain sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMs3 drain sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMs4 drain sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMs1 drain sink degen vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMs2 drain sink degen vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMs3 drain sink degen vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMs4 drain sink degen vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* sink gate, on vbn or held at vss
-* Pull only the local gate down, because vbn is shared with the other columns.
-XMgs vbn phi_cal_b sink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMgo sink phi_cal vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cascode gate, on vbc or held at vss
+XMgs vbc phi_cal_b cgate vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMgo cgate phi_cal vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* degeneration, 0.2 V at 10 uA
+* It cuts the sink's share of the column noise to about half, at the cost of 0.2 V of headroom
+* that the column still has at full scale. The bias stack carries four times this resistor.
+XRd degen vss vss sky130_fd_pr__res_high_po_0p35 l=20
+
+* sink gate filter, 500 kOhm and 8 pF, pole near 40 kHz
+* The bias block's current noise reaches the column 1:1 through this mirror, and above the
+* 156 kHz that CDS passes it dominated the column noise, so vbn is filtered here.
+XRf vbn sink vss sky130_fd_pr__res_high_po_0p35 l=500
+XCf sink vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
 
 * calibration gate, wide because both halves are weak near 1.35 V at the slow corner
 XMtn col phi_cal vcal vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -25,5 +37,7 @@ XMtp col phi_cal_b vcal vpix sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5
 
 * wire
 Cw_drain drain vss 2f
+Cw_degen degen vss 2f
 Cw_sink sink vss 2f
+Cw_cgate cgate vss 2f
 .ends column_sink

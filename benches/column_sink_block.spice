@@ -38,8 +38,8 @@ Vtg_step step sweep 10m
 Vtg_cal step vcal_tg 0
 
 * calibration row edges on a fourth sink, column and vcal held through 1 kOhm
-Vstep_on step_on 0 pulse(0 {vpix} 1u 2n 2n 2u 10u)
-Vstep_off step_off 0 pulse({vpix} 0 1u 2n 2n 2u 10u)
+Vstep_on step_on 0 pulse(0 {vpix} 1u 2n 2n 2u 20u)
+Vstep_off step_off 0 pulse({vpix} 0 1u 2n 2n 2u 20u)
 Rstep_on step_on phi_step 1k
 Rstep_off step_off phib_step 1k
 Vhold hold 0 1.2
@@ -49,19 +49,17 @@ Xstep col_step vcal_step phi_step phib_step vbn vbc vpix 0 column_sink
 
 .control
 echo "stepping phi_cal on a fourth sink"
-tran 1n 5u 0 5n
-meas tran vbn_before find v(vbn) at=0.9u
-meas tran vbn_low min v(vbn) from=0.9u to=5u
-meas tran vbn_high max v(vbn) from=0.9u to=5u
-let vbn_dip_mv = (vbn_before - vbn_low) * 1e3
-if vbn_high - vbn_before > vbn_before - vbn_low
-  let vbn_dip_mv = (vbn_high - vbn_before) * 1e3
-end
-let vbn_error = abs(v(vbn) - vbn_before) - 1m
-meas tran vbn_back when vbn_error=0 cross=last
-let vbn_recover_ns = (vbn_back - 3u) * 1e9
-set vbn_dip = $&vbn_dip_mv
-set vbn_recover = $&vbn_recover_ns
+tran 1n 8u 0 5n
+let isink = (v(hold) - v(col_step))/1k
+meas tran isink_final find isink at=7.9u
+let isink_error = abs(isink - isink_final) - 0.01*isink_final
+meas tran sink_back when isink_error=0 cross=last
+let sink_recover_ns = (sink_back - 3u) * 1e9
+meas tran vbc_before find v(vbc) at=0.9u
+meas tran vbc_low min v(vbc) from=0.9u to=8u
+let vbc_dip_mv = (vbc_before - vbc_low) * 1e3
+set sink_recover = $&sink_recover_ns
+set vbc_dip = $&vbc_dip_mv
 
 echo "sweeping the column from 0 to 1.95 V"
 dc vcol 0 1.95 5m
@@ -88,8 +86,8 @@ echo "i_sink_190_ua = $&i_sink_190_ua"
 echo "headroom_mv = $&headroom_mv"
 echo "ron_max_kohm = $&ron_max_kohm"
 echo "i_sink_cal_na = $&i_sink_cal_na"
-echo "vbn_dip_mv = $vbn_dip"
-echo "vbn_recover_ns = $vbn_recover"
+echo "sink_recover_ns = $sink_recover"
+echo "vbc_dip_mv = $vbc_dip"
 echo "vbn_mv = $&vbn_mv"
 echo "vbc_mv = $&vbc_mv"
 echo "drain_mv = $&drain_mv"

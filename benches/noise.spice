@@ -94,7 +94,7 @@ Rsum sum out_cds 1g noisy=0
 * transfer that its pilot measures. A plain kT/C term would ignore the loop bandwidth that
 * filters these switches. 1 GOhm loads nothing.
 Rpilot_tg col xarray.top 1g
-Rpilot_sink vbn xsink.sink 1g
+Rpilot_sink vbc xsink.cgate 1g
 Rpilot_sel xpixel.sf col 1g
 Rpilot_bias xbias.drop 0 1g
 

@@ -62,7 +62,7 @@ meas tran tflip when v(g8)=0.9 fall=1 from=3.89u
 meas tran g8end find v(g8) at=7.24u
 
 if tflip < first
-  echo error: g8 never fell from 1 to 0 on the staircase
+  echo error: g8 never fell from 1 to 0, so the decision lies outside 50 to 76 mV
   quit 1
 end
 let strobe = floor((tflip - first) / period)
