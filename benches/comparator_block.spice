@@ -7,11 +7,13 @@
 .option method=gear reltol=1e-4
 
 * supplies and bias
-* The bias stand-in follows the bias block's output (4.95, 3.61 and 6.92 uA at tt, ss_cold and
-* ff_hot), and the corner is told by its supply.
+* The bias block has a supply of its own so that i(vdd) is the comparator's alone. Its other
+* outputs end in diodes like the blocks they feed.
 Vdd vdd 0 {vdd}
-.param ibias = {vdd < 1.75 ? 3.61u : (vdd > 1.85 ? 6.92u : 4.95u)}
-Iib vdd ib {ibias}
+Vddb vddb 0 {vdd}
+Xbias vbn vbc ib_ota ib ib_sh vddb 0 bias
+XMlo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMls ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference levels through 1 kOhm
 .param vreset = 1.65
@@ -53,7 +55,6 @@ XL2P g8bb g8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 
 .save v(col) v(g8) v(xdut.inp) i(vdd)
 .csparam vhalf = {vdd/2}
-.csparam ibias = {ibias}
 
 .control
 tran 1n 40u
@@ -118,7 +119,7 @@ meas tran inp_min_v min v(xdut.inp) from=10u to=16.2u
 
 * preamplifier current, between strobes with clk low
 meas tran idd avg i(vdd) from=5u to=7.5u
-let ipre_ua = (-idd - ibias) / 1u
+let ipre_ua = -idd / 1u
 
 echo "errors = $&errors"
 echo "g8_dark_v = $&g8_dark_v"

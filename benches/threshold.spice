@@ -7,11 +7,13 @@
 .option method=gear reltol=1e-4
 
 * supplies and bias
-* The bias stand-in follows the bias block's output (4.95, 3.61 and 6.92 uA at tt, ss_cold and
-* ff_hot), and the corner is told by its supply.
+* The bias block has a supply of its own so that i(vdd) is the comparator's alone. Its other
+* outputs end in diodes like the blocks they feed.
 Vdd vdd 0 {vdd}
-.param ibias = {vdd < 1.75 ? 3.61u : (vdd > 1.85 ? 6.92u : 4.95u)}
-Iib vdd ib {ibias}
+Vddb vddb 0 {vdd}
+Xbias vbn vbc ib_ota ib ib_sh vddb 0 bias
+XMlo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMls ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference levels through 1 kOhm
 .param vreset = 1.65
