@@ -45,22 +45,23 @@ Xb vdd vpix 0 g8_b g1_b col_b vref_b out_b forced_column
 .control
 tran 2n 16u
 
-* column steps, end of phi_r against end of transfer
+* column steps, end of phi_r against the S/H sample at 5.6 us
+* The S/H releases out_cds when phi_shd falls, so every figure is read just before.
 meas tran col_reset1 find v(col_a) at=2.398u
-meas tran col_signal1 find v(col_a) at=6.89u
+meas tran col_signal1 find v(col_a) at=5.59u
 meas tran col_reset2 find v(col_a) at=10.398u
-meas tran col_signal2 find v(col_a) at=14.89u
+meas tran col_signal2 find v(col_a) at=13.59u
 
-* output changes from the reset phase to the end of transfer
+* output changes from the reset phase to the sample
 meas tran out_reset1 find v(out_a) at=2.39u
-meas tran out_end1 find v(out_a) at=6.89u
+meas tran out_end1 find v(out_a) at=5.59u
 meas tran out_reset2 find v(out_a) at=10.39u
-meas tran out_end2 find v(out_a) at=14.89u
+meas tran out_end2 find v(out_a) at=13.59u
 
 * offsets with no signal
-meas tran out_zero8 find v(out_b) at=6.89u
-meas tran out_zero1 find v(out_b) at=14.89u
-meas tran vref_level find v(vref_b) at=6.89u
+meas tran out_zero8 find v(out_b) at=5.59u
+meas tran out_zero1 find v(out_b) at=13.59u
+meas tran vref_level find v(vref_b) at=5.59u
 
 let step1 = col_reset1 - col_signal1
 let step2 = col_reset2 - col_signal2
