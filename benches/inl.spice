@@ -3,15 +3,11 @@
 .include analog/column.spice
 .include benches/pixel.spice
 .include benches/row_driver.spice
+.include benches/pixel_column.spice
 
 * supplies
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vpix}
-
-* row driver and levels
-Xdrive sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd phi_cal phi_cal_b 0
-+ row_driver rowvpix={vpix} rowvdd={vdd}
-Xlevels vref vthr vsh vped vcal 0 levels
 
 * gain forced: 8 for the warm-up and nine rows, then 1 for nine rows
 Vfg8 force_g8_d 0 pwl(0 {vdd} 80u {vdd} 80.002u 0)
@@ -41,22 +37,13 @@ Iph pd 0 pwl(0 0
 + 138.9u 0 138.91u 23.79n 139.29u 23.79n 139.3u 0
 + 146.9u 0 146.91u 26.94n 147.29u 26.94n 147.3u 0)
 
-* pixel and column line
-Xpixel col sel rst tx pd vpix 0 pixel
-Xline col 0 column_line
+* pixel and column
+Xbench pd force_g1 force_g8 col out_cds g8 out out_ref gain8 vdd vpix 0 pixel_column
 
-* column under test
-Xcol col vcal phi_cal phi_cal_b phi_s phi_s_b phi_r phi_az phi_g clk force_g1 force_g8
-+ phi_sh phi_shd vref vthr vsh vped out_cds g8 out out_ref gain8 vdd 0 vpix column
-
-* ADC bus load, 1.5 pF on each output
-XCbus out 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-XCbusref out_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-
-.save v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
+.save v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xbench.xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
 
 .control
 tran 5n 156.2u
-wrdata inl.dat v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
+wrdata inl.dat v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xbench.xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
 .endc
 .end

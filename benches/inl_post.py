@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """INL figures from the forced-gain level sweep."""
 
-import os
 import sys
 
 import numpy as np
@@ -44,18 +43,8 @@ def figures(waves, gain8_rows, gain1_rows):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(
-        os.environ.get("SIGNOFF_DIR", "."), "inl.dat")
-    try:
-        lines, values = figures(readout.load(path), range(1, 10), range(10, 19))
-    except readout.ReadoutError as error:
-        print(f"inl: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return readout.report("inl", "inl.dat",
+                          lambda waves: figures(waves, range(1, 10), range(10, 19)), argv)
 
 
 if __name__ == "__main__":

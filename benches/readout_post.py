@@ -161,19 +161,24 @@ def figures(waves, warmup=1):
     }
 
 
-def main(argv):
+def report(name, default_file, compute, argv):
+    """Print the rows and figures of one waveform file; 1 when it cannot be judged."""
     path = argv[1] if len(argv) > 1 else os.path.join(
-        os.environ.get("SIGNOFF_DIR", "."), "readout.dat")
+        os.environ.get("SIGNOFF_DIR", "."), default_file)
     try:
-        lines, values = figures(load(path))
+        lines, values = compute(load(path))
     except ReadoutError as error:
-        print(f"readout: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return report("readout", "readout.dat", figures, argv)
 
 
 if __name__ == "__main__":

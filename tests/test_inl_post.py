@@ -75,5 +75,11 @@ class Sweep(unittest.TestCase):
             inl.figures(waves, range(1, 10), range(10, 19))
 
 
+class Command(unittest.TestCase):
+
+    def test_missing_file_exits_nonzero(self):
+        self.assertEqual(inl.main(["inl_post.py", "/nonexistent/inl.dat"]), 1)
+
+
 if __name__ == "__main__":
     unittest.main()
