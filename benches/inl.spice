@@ -19,23 +19,23 @@ Rfg1 force_g1_d force_g1 1k
 Iph pd 0 pwl(0 0
 + 2.9u 0 2.91u 0.00n 3.29u 0.00n 3.3u 0
 + 10.9u 0 10.91u 0.00n 11.29u 0.00n 11.3u 0
-+ 18.9u 0 18.91u 0.54n 19.29u 0.54n 19.3u 0
-+ 26.9u 0 26.91u 0.95n 27.29u 0.95n 27.3u 0
-+ 34.9u 0 34.91u 1.42n 35.29u 1.42n 35.3u 0
-+ 42.9u 0 42.91u 1.90n 43.29u 1.90n 43.3u 0
-+ 50.9u 0 50.91u 2.35n 51.29u 2.35n 51.3u 0
-+ 58.9u 0 58.91u 2.81n 59.29u 2.81n 59.3u 0
-+ 66.9u 0 66.91u 3.26n 67.29u 3.26n 67.3u 0
-+ 74.9u 0 74.91u 3.71n 75.29u 3.71n 75.3u 0
++ 18.9u 0 18.91u 0.60n 19.29u 0.60n 19.3u 0
++ 26.9u 0 26.91u 1.10n 27.29u 1.10n 27.3u 0
++ 34.9u 0 34.91u 1.68n 35.29u 1.68n 35.3u 0
++ 42.9u 0 42.91u 2.26n 43.29u 2.26n 43.3u 0
++ 50.9u 0 50.91u 2.84n 51.29u 2.84n 51.3u 0
++ 58.9u 0 58.91u 3.41n 59.29u 3.41n 59.3u 0
++ 66.9u 0 66.91u 3.99n 67.29u 3.99n 67.3u 0
++ 74.9u 0 74.91u 4.56n 75.29u 4.56n 75.3u 0
 + 82.9u 0 82.91u 0.00n 83.29u 0.00n 83.3u 0
-+ 90.9u 0 90.91u 3.97n 91.29u 3.97n 91.3u 0
-+ 98.9u 0 98.91u 7.56n 99.29u 7.56n 99.3u 0
-+ 106.9u 0 106.91u 10.92n 107.29u 10.92n 107.3u 0
-+ 114.9u 0 114.91u 14.25n 115.29u 14.25n 115.3u 0
-+ 122.9u 0 122.91u 17.45n 123.29u 17.45n 123.3u 0
-+ 130.9u 0 130.91u 20.65n 131.29u 20.65n 131.3u 0
-+ 138.9u 0 138.91u 23.79n 139.29u 23.79n 139.3u 0
-+ 146.9u 0 146.91u 26.94n 147.29u 26.94n 147.3u 0)
++ 90.9u 0 90.91u 4.88n 91.29u 4.88n 91.3u 0
++ 98.9u 0 98.91u 9.72n 99.29u 9.72n 99.3u 0
++ 106.9u 0 106.91u 14.51n 107.29u 14.51n 107.3u 0
++ 114.9u 0 114.91u 19.25n 115.29u 19.25n 115.3u 0
++ 122.9u 0 122.91u 23.98n 123.29u 23.98n 123.3u 0
++ 130.9u 0 130.91u 28.72n 131.29u 28.72n 131.3u 0
++ 138.9u 0 138.91u 33.47n 139.29u 33.47n 139.3u 0
++ 146.9u 0 146.91u 38.25n 147.29u 38.25n 147.3u 0)
 
 * pixel and column
 Xbench pd force_g1 force_g8 col out_cds g8 out out_ref gain8 vdd vpix 0 pixel_column

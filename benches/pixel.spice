@@ -7,8 +7,8 @@
 XMRST vpix rst fd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * transfer gate
 XMTX fd tx pd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* source follower, 2 um by 1 um so that its 1/f noise stays under the column line's kT/C
-XMSF vpix fd sf vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* source follower, 4 um by 2 um so that its 1/f noise stays under the column line's kT/C
+XMSF vpix fd sf vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row select
 XMSEL sf sel col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * floating diffusion, 10 fF so that the junction leakage of its two devices (a few pA) drifts it

@@ -20,15 +20,15 @@ Rfg8 force_g8_d force_g8 1k
 Iph pd 0 pwl(0 0
 + 2.9u 0 2.91u 0.00n 3.29u 0.00n 3.3u 0
 + 10.9u 0 10.91u 0.00n 11.29u 0.00n 11.3u 0
-+ 18.9u 0 18.91u 1.08n 19.29u 1.08n 19.3u 0
-+ 26.9u 0 26.91u 2.68n 27.29u 2.68n 27.3u 0
-+ 34.9u 0 34.91u 4.69n 35.29u 4.69n 35.3u 0
-+ 42.9u 0 42.91u 14.25n 43.29u 14.25n 43.3u 0
-+ 50.9u 0 50.91u 26.10n 51.29u 26.10n 51.3u 0
-+ 58.9u 0 58.91u 43.76n 59.29u 43.76n 59.3u 0
-+ 66.9u 0 66.91u 7.56n 67.29u 7.56n 67.3u 0
-+ 74.9u 0 74.91u 2.94n 75.29u 2.94n 75.3u 0
-+ 82.9u 0 82.91u 3.81n 83.29u 3.81n 83.3u 0
++ 18.9u 0 18.91u 1.27n 19.29u 1.27n 19.3u 0
++ 26.9u 0 26.91u 3.25n 27.29u 3.25n 27.3u 0
++ 34.9u 0 34.91u 5.85n 35.29u 5.85n 35.3u 0
++ 42.9u 0 42.91u 19.25n 43.29u 19.25n 43.3u 0
++ 50.9u 0 50.91u 36.96n 51.29u 36.96n 51.3u 0
++ 58.9u 0 58.91u 64.41n 59.29u 64.41n 59.3u 0
++ 66.9u 0 66.91u 9.72n 67.29u 9.72n 67.3u 0
++ 74.9u 0 74.91u 3.58n 75.29u 3.58n 75.3u 0
++ 82.9u 0 82.91u 4.69n 83.29u 4.69n 83.3u 0
 + 90.9u 0 90.91u 0.00n 91.29u 0.00n 91.3u 0)
 
 * pixel and column
