@@ -5,7 +5,7 @@ The plan of the column was reviewed before design work by readers who had no par
 concrete cases through it. Each finding below has the case that failed, its severity, the fix that the
 design now carries, and the run that shows the fix holding. Rows are those of ``signoff/column.toml``
 and figures come from the schematic in the CI run of ``signoff run signoff/column.toml`` at commit
-0c7e162, worst over the three corners. A finding marked open has no run yet, and its part stands in the
+a73196f, worst over the three corners. A finding marked open has no run yet, and its part stands in the
 pending list (``signoff/pending``).
 
 First review
@@ -26,7 +26,7 @@ First review
      - serious
      - The follower gate is held at vsh while the far plate of C_H tracks out_cds. The vsh switch opens
        first and the far plate then moves to vref, so the sample is inverted and the follower always conducts.
-     - rows ``inl_gain8`` and ``inl_gain1`` (0.072% worst); rows ``sh_follower_headroom`` and
+     - rows ``inl_gain8`` and ``inl_gain1`` (0.050% worst); rows ``sh_follower_headroom`` and
        ``sh_follower_headroom_hold`` (984 and 558 mV least)
    * - R2
      - Parking 7C on vref after a reset across the OTA multiplies the OTA offset by 8 at gain 8 (40 mV for a
@@ -42,7 +42,7 @@ First review
      - serious
      - A replica follower on vped is converted against the main one, which cancels V_SG and adds a
        pedestal. The threshold is centred at 63.0 mV.
-     - rows ``adc_window_zero`` and ``adc_window_top`` (codes 311 and 3211)
+     - rows ``adc_window_zero`` and ``adc_window_top`` (codes 295 and 3241)
    * - R4
      - Samples reach the calibration engine one row late, so an unlabelled pass averaged one zero row into
        the 60 mV rows (gain coefficient 14% high).
@@ -54,7 +54,7 @@ First review
        ground.
      - serious
      - SEL is high for the whole pixel row and phi_cal for the whole calibration row.
-     - row ``column_floor`` over twelve consecutive rows with an overrange (0.675 V least); ``readout``
+     - row ``column_floor`` over twelve consecutive rows with an overrange (0.56 V least); ``readout``
        prints ``cmp_in_min_v``
    * - R6
      - Bisection of the decision point and 8-row calibration passes on transistors need 290 to 1250
@@ -62,24 +62,24 @@ First review
      - serious
      - One transient per decision sample (one auto-zero, then a staircase with a strobe each step), and the
        averaging of calibration rows moved to the model.
-     - ``threshold`` runs one transient of 7.25 us per sample; the whole CI run took 154 s on 8 cores
+     - ``threshold`` runs one transient of 7.25 us per sample; the whole CI run took 157 s on 8 cores
    * - R7
      - A constant-gm bias gives about 1.4 times less current at ss_cold, so bandwidth and reset-loop phase
        margin were not both reachable.
      - serious
      - OTA at 130 uA, bias cut to 15 uA, a nulling resistor near 1/gm2, and a reset-loop bench that keeps
        the column line, phi_s and the pixel follower in the loop.
-     - rows ``pm_reset`` (59.7 deg) and ``settling`` (372 ns at ss_cold)
+     - rows ``pm_reset`` (59.6 deg) and ``settling`` (372 ns at ss_cold)
    * - R8
      - RST at vpix + 1.2 V gave a soft reset and a column reset level down to 1.19 V at ss_cold.
      - minor
      - RST high is 5.0 V and vpix is 3.3 V +/- 5%.
-     - ``readout`` prints ``reset_level_v`` (1.485 V least, at ss_cold)
+     - ``readout`` prints ``reset_level_v`` (1.48 V least, at ss_cold)
    * - R9
      - The noise total left out the sampled charge of the reset and phi_s switches.
      - minor
      - The budget is built per sampling event.
-     - row ``noise`` prints each event beside the total (149.4 uV worst)
+     - row ``noise`` prints each event beside the total (134.6 uV worst)
    * - R10
      - An nfet_01v8_lvt hold switch leaks 70 to 165 pA at ff_hot, a droop of 0.5 to 1 mV.
      - minor

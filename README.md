@@ -24,7 +24,7 @@ and are listed in `signoff/pending`.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the CI run of
-`signoff run signoff/column.toml` at commit 0c7e162 (2026-12-22), read from its
+`signoff run signoff/column.toml` at commit a73196f (2026-12-22), read from its
 `build/signoff/column/spec/values.csv`. The noise figure is a `.noise` estimate with sampled kT/C
 added, at 105 C, because ngspice has no periodic noise analysis.
 
@@ -33,24 +33,23 @@ added, at 105 C, because ngspice has no periodic noise analysis.
 | whole-column reads in error (`readout`) | 0 | 0 | 0 | 0 |
 | column power, both supplies | 400 uW at tt | 351 uW | | |
 | gain-8 closed-loop gain before correction | 7.84 to 8.16 | 7.9986 | 7.9981 | 7.9982 |
-| INL, column line to S/H output, gain 8 | 0.15% | 0.021% | 0.017% | 0.072% |
-| INL, column line to S/H output, gain 1 | 0.15% | 0.005% | 0.016% | 0.037% |
+| INL, column line to S/H output, gain 8 | 0.15% | 0.028% | 0.029% | 0.046% |
+| INL, column line to S/H output, gain 1 | 0.15% | 0.005% | 0.018% | 0.050% |
 | gain-8 settling of a 0.6 V step to 0.1% | 1000 ns at ss_cold | | 355 ns (-40 C), 372 ns (105 C) | |
-| gain-8 noise, input referred, 105 C | 150 uV (stretch 90 uV) | 132.6 uV | 117.3 uV | 149.4 uV |
+| gain-8 noise, input referred, 105 C | 150 uV (stretch 90 uV) | 117.2 uV | 102.1 uV | 134.6 uV |
 | OTA phase margin, gain-8 transfer | 45 deg | 101 | 104 | 98 |
 | OTA phase margin, gain-1 transfer | 45 deg | 67 | 71 | 64 |
-| OTA phase margin, reset loop | 45 deg | 60.6 | 59.9 | 59.7 |
+| OTA phase margin, reset loop | 45 deg | 60.5 | 59.8 | 59.6 |
 | gain decision, mean +/- 3 sigma of 30 mismatch samples | 55 to 72 mV | 61.7 to 64.7 mV | 61.5 to 64.7 mV | 61.7 to 64.8 mV |
 | bias start-up, worse of 1 us and 1 ms ramps | 20 us | 1.25 us | 1.44 us | 0.99 us |
 
-The noise at ff_hot is 0.6 uV inside its limit, so that row has no margin. The stretch noise row
-(90 uV) is missed at every corner. The model, calibration and logic rows are not measured yet and stand
+The stretch noise row (90 uV) is missed at every corner. The model, calibration and logic rows are not measured yet and stand
 in `signoff/pending`, with the drawn CDS amplifier on which the gain and settling rows must finally be
 shown.
 
 The configuration also holds rows of the project's own for the review findings (`doc/design_review.rst`).
-In the same run the least zero-input ADC code is 311 and the greatest gain-8 code 3211, the column never
-falls below 0.675 V, and the gain-8 offset over 8 and the gain-1 offset differ by 0.10 to 0.21 mV at the
+In the same run the least zero-input ADC code is 295 and the greatest gain-8 code 3241, the column never
+falls below 0.56 V, and the gain-8 offset over 8 and the gain-1 offset differ by 0.10 to 0.21 mV at the
 column.
 
 ## Required tools
@@ -130,7 +129,7 @@ inside `benches/readout_post.py`.
 | `comparator_block` | gain-bit sequence, kickback, decision time | 40 us | 14.3 s (0.36 s/us) |
 
 CPU times are from `scripts/bench_times.sh tt` (one thread each, signoff's own start-up included).
-The whole CI run, `.ci/run` on a clean clone, took 154 s of wall time and 19 CPU-minutes on 8 cores,
+The whole CI run, `.ci/run` on a clean clone, took 157 s of wall time and 20 CPU-minutes on 8 cores,
 most of it the 90 mismatch samples of `threshold`.
 
 ## Documents
