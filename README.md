@@ -128,7 +128,9 @@ inside `benches/readout_post.py`.
 | `column_sink_block` | sink current, headroom, vcal gate resistance, recovery | 8 us and a DC sweep | 5.0 s |
 | `comparator_block` | gain-bit sequence, kickback, decision time | 40 us | 14.3 s (0.36 s/us) |
 
-CPU times are from `scripts/bench_times.sh tt` (one thread each, signoff's own start-up included).
+CPU times are from `scripts/bench_times.sh tt` on the design as of commit 0c7e162 (one thread each,
+signoff's own start-up included). Later commits changed the bench pixel and the S/H sampling point of
+`cds_gain`, which moves these times by a few percent at most; they were not measured again.
 The whole CI run, `.ci/run` on a clean clone, took 157 s of wall time and 20 CPU-minutes on 8 cores,
 most of it the 90 mismatch samples of `threshold`.
 
