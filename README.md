@@ -130,7 +130,7 @@ inside `benches/readout_post.py`.
 
 CPU times are from `scripts/bench_times.sh tt` on the design as of commit 0c7e162 (one thread each,
 signoff's own start-up included). Later commits changed the bench pixel and the S/H sampling point of
-`cds_gain`, which moves these times by a few percent at most; they were not measured again.
+`cds_gain`, and the times were not measured again after them.
 The whole CI run, `.ci/run` on a clean clone, took 157 s of wall time and 20 CPU-minutes on 8 cores,
 most of it the 90 mismatch samples of `threshold`.
 
