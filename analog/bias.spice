@@ -53,8 +53,8 @@ XMcd vbc vbc drop vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.
 XMct drop vbc cdegen vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling
-* vbn is shared, and each sink gate draws charge from it when a calibration row ends. The
-* 1 pF keeps that dip near 35 mV, back within 1 mV in about 0.14 us.
+* vbc recharges the sink's cascode gates when a calibration row ends. It dips by about 0.2 V, and
+* the sink current is back within 1% in under 0.1 us. vbn is filtered again in the sink.
 XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 

@@ -10,13 +10,13 @@ XMc2 col cgate drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=
 XMc3 col cgate drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMc4 col cgate drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* current device, four units of the bias stack, small gate to limit the charge taken from vbn
+* current device, four units of the bias stack's one, so the sink carries four times its current
 XMs1 drain sink degen vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMs2 drain sink degen vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMs3 drain sink degen vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMs4 drain sink degen vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* cascode gate, on vbc or held at vss
+* cascode gate, on vbc or held at vss, minimum devices because they only swing the cascode gates
 XMgs vbc phi_cal_b cgate vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMgo cgate phi_cal vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

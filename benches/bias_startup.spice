@@ -26,6 +26,7 @@ let error = abs(i(vprobe) / ifinal_fast - 1) - 0.01
 meas tran settled_fast when error=0 cross=last
 let start_fast_us = (settled_fast - 0.9u) * 1e6
 set start_fast = $&start_fast_us
+set current_fast = $&ifinal_fast
 
 * slow ramp
 * The step is held to 1 us so that the supply moves under 2 mV a step.
@@ -50,6 +51,17 @@ end
 let start_us = start_fast_us
 if start_slow_us > start_fast_us
   let start_us = start_slow_us
+end
+* A bias left in its zero-current state would still settle, so both ramps must end at one
+* plausible current: the constant-gm design gives 3.6 to 6.9 uA over the corners.
+let current_fast = $current_fast
+if current_fast < 2.5u or current_fast > 10u
+  echo error: the bias current after the fast ramp is implausible
+  quit 1
+end
+if abs(ifinal_slow / current_fast - 1) > 0.01
+  echo error: the two ramps end at different bias currents
+  quit 1
 end
 let ib_ota_ua = ifinal_slow * 1e6
 echo "start_fast_us = $&start_fast_us"

@@ -3,25 +3,8 @@
 .include analog/column.spice
 .include benches/pixel.spice
 .include benches/row_driver.spice
-
-.param vreset = 1.65
-
-* One column with its own row phases and levels. A PWL source through 5 kOhm stands in
-* for the pixel, so that the steps are exact and the first row carries no charge from the
-* photodiode's start-up level. The gain is forced through the comparator's override.
-.subckt forced_column vdd vpix vss force_g8 force_g1 col vref out_cds params: step1=0 step2=0
-Xdrive sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd phi_cal phi_cal_b vss
-+ row_driver rowvpix={vpix} rowvdd={vdd}
-Xlevels vref vthr vsh vped vcal vss levels
-Vcol col_d vss pwl(0 {vreset} 2.8u {vreset} 3.4u {vreset-step1} 8.2u {vreset-step1}
-+ 8.3u {vreset} 10.8u {vreset} 11.4u {vreset-step2})
-Rcol col_d col 5k
-Xline col vss column_line
-Xcol col vcal phi_cal phi_cal_b phi_s phi_s_b phi_r phi_az phi_g clk force_g1 force_g8
-+ phi_sh phi_shd vref vthr vsh vped out_cds g8 out out_ref gain8 vdd vss vpix column
-XCbus out vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-XCbusref out_ref vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-.ends forced_column
+.include benches/driven_column.spice
+.include benches/forced_column.spice
 
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vpix}

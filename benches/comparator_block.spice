@@ -71,6 +71,8 @@ let row = 0
 while row < 5
   let tearly = row * 8u + 4.0u
   let tlate = row * 8u + 6.9u
+  unlet early
+  unlet late
   meas tran early find v(g8) at=$&tearly
   meas tran late find v(g8) at=$&tlate
   let bitearly = early gt vhalf

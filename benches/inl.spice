@@ -3,6 +3,7 @@
 .include analog/column.spice
 .include benches/pixel.spice
 .include benches/row_driver.spice
+.include benches/driven_column.spice
 .include benches/pixel_column.spice
 
 * supplies
@@ -40,10 +41,10 @@ Iph pd 0 pwl(0 0
 * pixel and column
 Xbench pd force_g1 force_g8 col out_cds g8 out out_ref gain8 vdd vpix 0 pixel_column
 
-.save v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xbench.xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
+.save v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xbench.xcolumn.xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
 
 .control
 tran 5n 156.2u
-wrdata inl.dat v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xbench.xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
+wrdata inl.dat v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xbench.xcolumn.xcol.xcmp.inp) v(vdd) i(vdd) v(vpix) i(vpix)
 .endc
 .end

@@ -3,13 +3,14 @@
 * 4T pixel on vpix
 * The photodiode is a charge source on pd: the bench pulls its photocharge out of pd while TX is high.
 .subckt pixel col sel rst tx pd vpix vss
-* reset device, gate pumped to 5.0 V for a near-hard reset
+* reset device, gate pumped to 5.0 V for a near-hard reset, smallest 5 V device for little
+* feedthrough onto fd
 XMRST vpix rst fd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* transfer gate
+* transfer gate, smallest 5 V device for little channel charge on fd
 XMTX fd tx pd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* source follower, 4 um by 2 um so that its 1/f noise stays under the column line's kT/C
+* source follower, 4 um by 2 um to cut its 1/f noise, the largest share of the read noise
 XMSF vpix fd sf vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* row select
+* row select, 1 um for about 70 mV of drop at 10 uA
 XMSEL sf sel col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * floating diffusion, 10 fF so that the junction leakage of its two devices (a few pA) drifts it
 * by well under 1 mV/us

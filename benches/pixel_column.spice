@@ -1,23 +1,10 @@
-* pixel, row driver and column for the readout benches
+* pixel and column for the readout benches
 
-* Row driver, levels, bench pixel, column line, the column and its ADC bus loads. The supplies,
-* the photocharge on pd and the gain overrides stay with the bench.
+* The bench pixel on its column line under the driven column. The supplies, the photocharge on pd
+* and the gain overrides stay with the bench.
 .subckt pixel_column pd force_g1 force_g8 col out_cds g8 out out_ref gain8 vdd vpix vss
-
-* row driver and levels
-Xdrive sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd phi_cal phi_cal_b vss
-+ row_driver rowvpix={vpix} rowvdd={vdd}
-Xlevels vref vthr vsh vped vcal vss levels
-
-* pixel and column line
 Xpixel col sel rst tx pd vpix vss pixel
 Xline col vss column_line
-
-* column under test
-Xcol col vcal phi_cal phi_cal_b phi_s phi_s_b phi_r phi_az phi_g clk force_g1 force_g8
-+ phi_sh phi_shd vref vthr vsh vped out_cds g8 out out_ref gain8 vdd vss vpix column
-
-* ADC bus load, 1.5 pF on each output
-XCbus out vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-XCbusref out_ref vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+Xcolumn col force_g8 force_g1 sel rst tx vref out_cds g8 out out_ref gain8 vdd vpix vss
++ driven_column
 .ends pixel_column

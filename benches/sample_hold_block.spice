@@ -46,8 +46,8 @@ Rin in_drive in 1k
 
 * block under test with its bus loads
 Xsh in vref vsh vped phi_sh phi_shd g8 out out_ref gain8 ib_sh vdd_sh 0 sample_hold
-Cbus out 0 1.5p
-Cbus_ref out_ref 0 1.5p
+XCbus out 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCbusref out_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 .save v(out) v(out_ref) v(gain8) v(vdd) v(xsh.gate) i(vdd_sh)
 

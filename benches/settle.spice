@@ -3,36 +3,22 @@
 .include analog/column.spice
 .include benches/pixel.spice
 .include benches/row_driver.spice
+.include benches/driven_column.spice
+.include benches/forced_column.spice
 
 * Settling to 0.6 mV needs a node tolerance well under that.
 .option method=gear reltol=1e-4
 
-* supplies and levels
+* supplies
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vpix}
-Xlevels vref vthr vsh vped vcal 0 levels
 
-* row phases, gain 8 forced through the comparator's override
-Xdrive sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd phi_cal phi_cal_b 0
-+ row_driver rowvpix={vpix} rowvdd={vdd}
+* gain 8 forced, a 75 mV column step with TX for a 0.6 V output step
 Vg8 g8_d 0 {vdd}
 Rg8 g8_d force_g8 1k
 Vg1 g1_d 0 0
 Rg1 g1_d force_g1 1k
-
-* Column source and column line. A PWL source through 5 kOhm stands in for the pixel,
-* whose floating diffusion droops and would keep the output moving. The step of 75 mV
-* comes with TX.
-.param vreset = 1.6
-Vcol col_d 0 pwl(0 {vreset} 2.8u {vreset} 3.4u {vreset-0.075})
-Rcol col_d col 5k
-Xline col 0 column_line
-
-* whole column with the ADC bus load
-Xcol col vcal phi_cal phi_cal_b phi_s phi_s_b phi_r phi_az phi_g clk force_g1 force_g8
-+ phi_sh phi_shd vref vthr vsh vped out_cds g8 out out_ref gain8 vdd 0 vpix column
-XCbus out 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-XCbusref out_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+Xcolumn vdd vpix 0 force_g8 force_g1 col vref out_cds forced_column vreset=1.6 step1=0.075
 
 .save v(col) v(out_cds)
 
@@ -52,6 +38,12 @@ meas tran last_exit when distance=0.6m cross=last from=4.2u to=5.59u
 
 let settle = (last_exit - 4.2u)*1e9
 let step = final - start
+
+* A broken gain can settle quickly on a smaller step, so the step must be 0.6 V.
+if step < 0.55 or step > 0.65
+  echo error: the output step is not near 0.6 V
+  quit 1
+end
 let column_step = 1000*(col_reset - col_signal)
 echo "settle_ns = $&settle"
 echo "out_step_v = $&step"

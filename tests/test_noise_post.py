@@ -76,7 +76,7 @@ def run_main(folder):
     return code, output.getvalue()
 
 
-class KnownAnswer(unittest.TestCase):
+class SyntheticBench(unittest.TestCase):
 
     def setUp(self):
         self.folder = tempfile.mkdtemp()
@@ -84,6 +84,9 @@ class KnownAnswer(unittest.TestCase):
 
     def tearDown(self):
         shutil.rmtree(self.folder)
+
+
+class KnownAnswer(SyntheticBench):
 
     def test_events(self):
         print("noise_post: events of a synthetic bench")
@@ -112,14 +115,7 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(float(line[0].split("=")[1]), expected, places=2)
 
 
-class BadInput(unittest.TestCase):
-
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        write_bench(self.folder)
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
+class BadInput(SyntheticBench):
 
     def assert_no_figure(self):
         code, output = run_main(self.folder)
