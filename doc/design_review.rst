@@ -5,7 +5,7 @@ The plan of the column was reviewed before design work by readers who had no par
 concrete cases through it. Each finding below has the case that failed, its severity, the fix that the
 design now carries, and the run that shows the fix holding. Rows are those of ``signoff/column.toml``
 and figures come from the schematic in the CI run of ``signoff run signoff/column.toml`` at commit
-a73196f, worst over the three corners. A finding marked open has no run yet, and its part stands in the
+8d77fca, worst over the three corners. A finding marked open has no run yet, and its part stands in the
 pending list (``signoff/pending``).
 
 First review
@@ -27,7 +27,7 @@ First review
      - The follower gate is held at vsh while the far plate of C_H tracks out_cds. The vsh switch opens
        first and the far plate then moves to vref, so the sample is inverted and the follower always conducts.
      - rows ``inl_gain8`` and ``inl_gain1`` (0.050% worst); rows ``sh_follower_headroom`` and
-       ``sh_follower_headroom_hold`` (984 and 558 mV least)
+       ``sh_follower_headroom_hold`` (995 and 558 mV least)
    * - R2
      - Parking 7C on vref after a reset across the OTA multiplies the OTA offset by 8 at gain 8 (40 mV for a
        5 mV offset) and stops the cancellation of 1/f noise.
@@ -62,7 +62,7 @@ First review
      - serious
      - One transient per decision sample (one auto-zero, then a staircase with a strobe each step), and the
        averaging of calibration rows moved to the model.
-     - ``threshold`` runs one transient of 7.25 us per sample; the whole CI run took 157 s on 8 cores
+     - ``threshold`` runs one transient of 7.25 us per sample; the whole CI run took 168 s on 8 cores
    * - R7
      - A constant-gm bias gives about 1.4 times less current at ss_cold, so bandwidth and reset-loop phase
        margin were not both reachable.

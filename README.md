@@ -24,7 +24,7 @@ and are listed in `signoff/pending`.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the CI run of
-`signoff run signoff/column.toml` at commit a73196f (2026-12-22), read from its
+`signoff run signoff/column.toml` at commit 8d77fca (2026-12-22), read from its
 `build/signoff/column/spec/values.csv`. The noise figure is a `.noise` estimate with sampled kT/C
 added, at 105 C, because ngspice has no periodic noise analysis.
 
@@ -131,7 +131,7 @@ inside `benches/readout_post.py`.
 CPU times are from `scripts/bench_times.sh tt` on the design as of commit 0c7e162 (one thread each,
 signoff's own start-up included). Later commits changed the bench pixel and the S/H sampling point of
 `cds_gain`, and the times were not measured again after them.
-The whole CI run, `.ci/run` on a clean clone, took 157 s of wall time and 20 CPU-minutes on 8 cores,
+The whole CI run, `.ci/run` on a clean clone, took 168 s of wall time and 21 CPU-minutes on 8 cores,
 most of it the 90 mismatch samples of `threshold`.
 
 ## Documents
