@@ -52,11 +52,11 @@ XRcd cdegen vss vss sky130_fd_pr__res_high_po_0p35 l=80
 XMcd vbc vbc drop vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMct drop vbc cdegen vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* decoupling
-* vbc recharges the sink's cascode gates when a calibration row ends. It dips by about 0.2 V, and
-* the sink current is back within 1% in under 0.1 us. vbn is filtered again in the sink.
-XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* decoupling, thin-oxide gates in inversion
+* vbc recharges the sink's cascode gates when a calibration row ends, and vbn absorbs the kick
+* of the sink's sample switch.
+XMdc vss vbc vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=7.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMdn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * wire
 Cw_vp vp vss 5f

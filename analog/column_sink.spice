@@ -1,9 +1,9 @@
 * column current sink and calibration gate
 
-.subckt column_sink col vcal phi_cal phi_cal_b vbn vbc vpix vss
+.subckt column_sink col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix vss
 
 * cascode, four units of the bias stack, long for output resistance at -40 C
-* Its gate, not the current device's, is pulled to vss while phi_cal is high, so the filtered
+* Its gate, not the current device's, is pulled to vss while phi_cal is high, so the held
 * gate below keeps its charge through calibration rows.
 XMc1 col cgate drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMc2 col cgate drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -25,11 +25,14 @@ XMgo cgate phi_cal vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.
 * that the column still has at full scale. The bias stack carries four times this resistor.
 XRd degen vss vss sky130_fd_pr__res_high_po_0p35 l=20
 
-* sink gate filter, 500 kOhm and 8 pF, pole near 40 kHz
-* The bias block's current noise reaches the column 1:1 through this mirror, and above the
-* 156 kHz that CDS passes it dominated the column noise, so vbn is filtered here.
-XRf vbn sink vss sky130_fd_pr__res_high_po_0p35 l=500
-XCf sink vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
+* sink gate sampled once a row
+* The gate takes vbn while phi_bs is high, at the end of the row, and holds it through both CDS
+* samples, so the bias block's noise is frozen and cancels. A filter would pass it below its pole.
+* Minimum switch, long for little leakage from the held gate.
+XMbs vbn phi_bs sink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* hold capacitor, thin-oxide gate in inversion at about 1.2 V, 0.2 pF beside the sink's own gates
+XMch vss sink vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * calibration gate, wide because both halves are weak near 1.35 V at the slow corner
 XMtn col phi_cal vcal vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -39,5 +42,6 @@ XMtp col phi_cal_b vcal vpix sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5
 Cw_drain drain vss 2f
 Cw_degen degen vss 2f
 Cw_sink sink vss 2f
+Cw_vbn vbn vss 2f
 Cw_cgate cgate vss 2f
 .ends column_sink

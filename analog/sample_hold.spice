@@ -1,6 +1,6 @@
 * sample and hold
 
-.subckt sample_hold in vref vsh vped phi_sh phi_shd g8 out out_ref gain8 ib vdd vss
+.subckt sample_hold in vhr vsh vped phi_sh phi_shd g8 out out_ref gain8 ib vdd vss
 
 * sample phase buffers
 XIsb1 sh_b phi_sh vdd vss sample_hold_inverter
@@ -21,13 +21,17 @@ XDref ref_late ref_on vdd vss sample_hold_delay
 XMfin in in_on plate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfip in in_on_b plate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* far plate to vref
-XMfref vref ref_on plate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* far plate to vhr, a quiet level of its own
+* vref is kicked when the next row's reset starts inside the read window, so the held plate
+* must not sit on it.
+XMfref vhr ref_on plate vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold capacitor, 22.2 um square for 1 pF
-XCh plate gate sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* attenuation capacitor, sets the gain near 0.87 with the gate parasitics
-XCatt gate vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+* hold capacitor, 0.6 pF, bottom plate on the driven far plate
+* 2.5 pA of leakage at ff_hot moves the held gate by under 30 uV over the read window.
+XCh gate plate sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+* attenuation capacitor, sets the gain near 0.80 with the gate parasitics
+* With vsh 1.0 V under vdd, a railed out_cds then leaves the held gate above -0.1 V.
+XCatt gate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * gate to vsh, standard-threshold and long so the held gate leaks little at 105 C
 XMgate vsh sh gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -18,21 +18,25 @@ Rcal_off cal_off phi_off 1k
 Rcalb_on cal_off phib_on 1k
 Rcalb_off cal_on phib_off 1k
 
+* sink gate sampled until 0.8 us and again from 7 us, on at DC for the sweep
+Vbs_src bs_src 0 pulse({vpix} 0 0.8u 2n 2n 6.198u 8u)
+Rbs bs_src phi_bs 1k
+
 * one column line source for three sinks
 Vcol sweep 0 1.2
 
 * sink in a pixel row
-Xrow col_row vcal_row phi_off phib_off vbn vbc vpix 0 column_sink
+Xrow col_row vcal_row phi_off phib_off phi_bs vbn vbc vpix 0 column_sink
 Vrow sweep col_row 0
 Rcal_row vcal_row 0 1k
 
 * calibration row, vcal equal to the column
-Xcal col_cal vcal_cal phi_on phib_on vbn vbc vpix 0 column_sink
+Xcal col_cal vcal_cal phi_on phib_on phi_bs vbn vbc vpix 0 column_sink
 Vcal_col sweep col_cal 0
 Vcal_cal sweep vcal_cal 0
 
 * calibration row, vcal 10 mV above the column
-Xtg col_tg vcal_tg phi_on phib_on vbn vbc vpix 0 column_sink
+Xtg col_tg vcal_tg phi_on phib_on phi_bs vbn vbc vpix 0 column_sink
 Vtg_col sweep col_tg 0
 Vtg_step step sweep 10m
 Vtg_cal step vcal_tg 0
@@ -45,15 +49,15 @@ Rstep_off step_off phib_step 1k
 Vhold hold 0 1.2
 Rhold_col hold col_step 1k
 Rhold_cal hold vcal_step 1k
-Xstep col_step vcal_step phi_step phib_step vbn vbc vpix 0 column_sink
+Xstep col_step vcal_step phi_step phib_step phi_bs vbn vbc vpix 0 column_sink
 
 .control
 echo "stepping phi_cal on a fourth sink"
 tran 1n 8u 0 5n
 let isink = (v(hold) - v(col_step))/1k
-meas tran isink_final find isink at=7.9u
+meas tran isink_final find isink at=6.9u
 let isink_error = abs(isink - isink_final) - 0.01*isink_final
-meas tran sink_back when isink_error=0 cross=last
+meas tran sink_back when isink_error=0 cross=last from=1u to=6.9u
 let sink_recover_ns = (sink_back - 3u) * 1e9
 meas tran vbc_before find v(vbc) at=0.9u
 meas tran vbc_low min v(vbc) from=0.9u to=8u

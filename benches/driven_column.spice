@@ -6,13 +6,13 @@
 + vdd vpix vss
 
 * row driver and levels
-Xdrive sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd phi_cal phi_cal_b vss
+Xdrive sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd phi_cal phi_cal_b phi_bs vss
 + row_driver rowvpix={vpix} rowvdd={vdd}
-Xlevels vref vthr vsh vped vcal vss levels
+Xlevels vref vthr vhr vsh vped vcal vss levels lvdd={vdd}
 
 * column under test
-Xcol col vcal phi_cal phi_cal_b phi_s phi_s_b phi_r phi_az phi_g clk force_g1 force_g8
-+ phi_sh phi_shd vref vthr vsh vped out_cds g8 out out_ref gain8 vdd vss vpix column
+Xcol col vcal phi_cal phi_cal_b phi_bs phi_s phi_s_b phi_r phi_az phi_g clk force_g1 force_g8
++ phi_sh phi_shd vref vthr vhr vsh vped out_cds g8 out out_ref gain8 vdd vss vpix column
 
 * ADC bus load, 1.5 pF on each output
 XCbus out vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4

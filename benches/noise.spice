@@ -15,12 +15,14 @@ Vpix vpix 0 {vpix}
 * levels through 1 kOhm
 Vref vref_d 0 dc 0.75 ac {1-drive_vsh}
 Vthr vthr_d 0 0.687
-Vsh vsh_d 0 dc 0.65 ac {drive_vsh}
-Vped vped_d 0 0.678
+Vsh vsh_d 0 dc {vdd-1.0} ac {drive_vsh}
+Vped vped_d 0 {vdd-1.0+0.028}
+Vhr vhr_d 0 0.75
 Vcal vcal_d 0 1.6
 Rref vref_d vref 1k
 Rthr vthr_d vthr 1k
 Rped vped_d vped 1k
+Rhr vhr_d vhr 1k
 Rcal vcal_d vcal 1k
 
 * The vsh feed also senses the charge that enters the hold node, so it is kept noiseless.
@@ -34,6 +36,7 @@ Vphis phi_s_d 0 {vpix}
 Vphisb phi_s_b_d 0 0
 Vphicl phi_cal_d 0 0
 Vphiclb phi_cal_b_d 0 {vpix}
+Vphibs phi_bs_d 0 0
 Rsel sel_d sel 1k
 Rrst rst_d rst 1k
 Rtx tx_d tx 1k
@@ -41,6 +44,7 @@ Rphis phi_s_d phi_s 1k
 Rphisb phi_s_b_d phi_s_b 1k
 Rphicl phi_cal_d phi_cal 1k
 Rphiclb phi_cal_b_d phi_cal_b 1k
+Rphibs phi_bs_d phi_bs 1k
 
 * core phases, gain 8 forced
 Vphir phi_r_d 0 {reset_on*vdd}
@@ -71,11 +75,14 @@ Rfd xpixel.fd fd_level 1g noisy=0
 
 * column as in column.spice, with the CDS amplifier opened up
 Xbias vbn vbc ib_ota ib_cmp ib_sh vdd 0 bias
-Xsink col vcal phi_cal phi_cal_b vbn vbc vpix 0 column_sink
+Xsink col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix 0 column_sink
+
+* The sink gate is held through the row, so it takes its DC level through a noiseless path.
+Rsinkgate vbn xsink.sink 1g noisy=0
 Xota vref sum out_cds ib_ota vdd 0 ota
 Xarray col sum out_cds phi_s phi_s_b phi_r phi_az phi_g g8 vdd 0 vpix cds_array
 Xcmp col vref vthr phi_az clk force_g1 force_g8 g8 ib_cmp vdd 0 comparator
-Xsh out_cds vref vsh vped phi_sh phi_shd g8 out out_ref gain8 ib_sh vdd 0 sample_hold
+Xsh out_cds vhr vsh vped phi_sh phi_shd g8 out out_ref gain8 ib_sh vdd 0 sample_hold
 Cw_col col 0 20f
 Cw_out out_cds 0 10f
 Cw_g8 g8 0 5f

@@ -46,7 +46,10 @@ Vphical phi_cal_d vss 0
 Vphicalb phi_cal_b_d vss {vpix}
 Rphical phi_cal_d phi_cal 1k
 Rphicalb phi_cal_b_d phi_cal_b 1k
-Xsink col vcal phi_cal phi_cal_b vbn vbc vpix vss column_sink
+Vphibs phi_bs_d vss 0
+Rphibs phi_bs_d phi_bs 1k
+Xsink col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix vss column_sink
+Rsinkgate vbn xsink.sink 1g
 
 * amplifier with the loop broken at the OTA output
 XOTA vref sum a ib vdd vss ota
@@ -56,13 +59,15 @@ XARRAY col sum b phi_s phi_s_b phi_r phi_az phi_g g8 vdd vss vpix cds_array
 Rdc sum b 1e9
 
 * S/H tracking in the transfer, holding in the reset, with its bus loads
-Vvsh vsh_d vss 0.65
-Vvped vped_d vss 0.678
+Vvsh vsh_d vss {vdd-1.0}
+Vvhr vhr_d vss 0.75
+Rvhr vhr_d vhr 1k
+Vvped vped_d vss {vdd-1.0+0.028}
 Vphish phi_sh_d vss {transfer*vdd}
 Rvsh vsh_d vsh 1k
 Rvped vped_d vped 1k
 Rphish phi_sh_d phi_sh 1k
-Xsh b vref vsh vped phi_sh phi_sh g8 out out_ref gain8 ib_sh vdd vss sample_hold
+Xsh b vhr vsh vped phi_sh phi_sh g8 out out_ref gain8 ib_sh vdd vss sample_hold
 XCbus out vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCbusref out_ref vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 .ends loop_config

@@ -2,7 +2,7 @@
 
 * pixel rows, 8 us period, 2 ns edges through 1 kOhm
 .subckt row_driver sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd
-+ phi_cal phi_cal_b vss
++ phi_cal phi_cal_b phi_bs vss
 + params: rowvpix=3.3 rowvdd=1.8 clkhigh=0.5u
 
 * column-line phases at vpix
@@ -12,6 +12,7 @@ Vphis phi_s_d vss pwl(0 0 0.2u 0 0.202u {rowvpix} 2.6u {rowvpix} 2.602u 0 4.2u 0
 + 6.9u {rowvpix} 6.902u 0 8u 0) r=0
 Vphisb phi_s_b_d vss pwl(0 {rowvpix} 0.2u {rowvpix} 0.202u 0 2.6u 0 2.602u {rowvpix} 4.2u {rowvpix}
 + 4.202u 0 6.9u 0 6.902u {rowvpix} 8u {rowvpix}) r=0
+Vbs phi_bs_d vss pulse(0 {rowvpix} 7.0u 2n 2n 0.798u 8u)
 Vcal phi_cal_d vss 0
 Vcalb phi_cal_b_d vss {rowvpix}
 
@@ -33,6 +34,7 @@ Rphis phi_s_d phi_s 1k
 Rphisb phi_s_b_d phi_s_b 1k
 Rcal phi_cal_d phi_cal 1k
 Rcalb phi_cal_b_d phi_cal_b 1k
+Rbs phi_bs_d phi_bs 1k
 Rrst rst_d rst 1k
 Rphir phi_r_d phi_r 1k
 Rphiaz phi_az_d phi_az 1k
@@ -43,15 +45,19 @@ Rphishd phi_shd_d phi_shd 1k
 .ends row_driver
 
 * reference levels through 1 kOhm
-.subckt levels vref vthr vsh vped vcal vss
-+ params: lvref=0.75 lthreshold=0.063 lvsh=0.65 lpedestal=0.028 lvcal=1.6
+.subckt levels vref vthr vhr vsh vped vcal vss
++ params: lvdd=1.8 lvref=0.75 lthreshold=0.063 lvhr=0.75 lshdrop=1.0 lpedestal=0.028 lvcal=1.6
+* vsh sits a fixed drop under vdd, so that a railed out_cds still leaves the held gate above
+* ground and the S/H load keeps its headroom at 1.71 V
 Vvref vref_d vss {lvref}
 Vvthr vthr_d vss {lvref-lthreshold}
-Vvsh vsh_d vss {lvsh}
-Vvped vped_d vss {lvsh+lpedestal}
+Vvhr vhr_d vss {lvhr}
+Vvsh vsh_d vss {lvdd-lshdrop}
+Vvped vped_d vss {lvdd-lshdrop+lpedestal}
 Vvcal vcal_d vss {lvcal}
 Rvref vref_d vref 1k
 Rvthr vthr_d vthr 1k
+Rvhr vhr_d vhr 1k
 Rvsh vsh_d vsh 1k
 Rvped vped_d vped 1k
 Rvcal vcal_d vcal 1k

@@ -1,6 +1,5 @@
 Sample and hold testbench
 
-.param vped_level = 0.678
 .options reltol=1e-4
 
 * supplies
@@ -15,9 +14,11 @@ XMlc ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * levels through 1 kOhm
 Vref_src ref_src 0 0.75
 Rref ref_src vref 1k
-Vsh_src sh_src 0 0.65
+Vhr_src hr_src 0 0.75
+Rhr hr_src vhr 1k
+Vsh_src sh_src 0 {vdd-1.0}
 Rsh sh_src vsh 1k
-Vped_src ped_src 0 {vped_level}
+Vped_src ped_src 0 {vdd-1.0+0.028}
 Rped ped_src vped 1k
 
 * row phases, 8 us rows, 2 ns edges through 1 kOhm
@@ -45,7 +46,7 @@ Vin in_drive 0 pwl(0 0.75
 Rin in_drive in 1k
 
 * block under test with its bus loads
-Xsh in vref vsh vped phi_sh phi_shd g8 out out_ref gain8 ib_sh vdd_sh 0 sample_hold
+Xsh in vhr vsh vped phi_sh phi_shd g8 out out_ref gain8 ib_sh vdd_sh 0 sample_hold
 XCbus out 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCbusref out_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
@@ -85,7 +86,7 @@ let intercept = (sum_y - sh_gain * sum_x) / rows
 
 * residuals, droop, leakage, headroom and the gain bit row by row
 * The leakage is taken from the gate's slope once the outputs have settled, on the nominal
-* hold capacitance of 1 pF over the gain.
+* hold capacitance of 0.6 pF over the gain.
 echo "checking each row"
 let worst = 0
 let droop = 0
@@ -152,7 +153,7 @@ let pedestal_mv = intercept * 1e3
 let full_scale_mv = (intercept + sh_gain * 0.605) * 1e3
 let inl_pct = worst / 0.6 * 100
 let droop_uv = droop * 1e6
-let leak_pa = gate_slope * 1p / sh_gain * 1e12
+let leak_pa = gate_slope * 0.6p / sh_gain * 1e12
 let vsd_min_track_mv = vsd_track * 1e3
 let vsd_min_hold_mv = vsd_hold * 1e3
 let supply_ua = supply * 1e6
