@@ -7,11 +7,14 @@
 XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMB1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input capacitors
-* 11 um square (250 fF), about five times the preamplifier input, so the column step reaches the
-* pair at 0.9. The bottom plate (c1) is on the driven side and the top plate on the preamplifier.
-XCAP inp col sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCAN inn thr sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* input attenuators
+* 135 fF in series and 135 fF to vss on each side pass 0.45 of the column step to the pair. In
+* overrange the column falls by up to 1.5 V from its reset level, and at full coupling that drove
+* inp below ground. Bottom plates are on the driven side and on vss.
+XCAP inp col sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCAN inn thr sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCSP inp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCSN inn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * threshold plate, vref in auto-zero and vthr at the decision
 * minimum nfets, which pass 0.69 to 0.75 V with over 0.9 V of gate drive
