@@ -69,16 +69,19 @@ Xpixel col sel rst tx pd vpix 0 pixel
 Xline col 0 column_line
 
 * Hold FD near its reset level. RST is off in every event, so FD floats and its DC level
-* would otherwise be set by leakage. The pole is at 14 kHz, below the band.
+* would otherwise be set by leakage.
+* Every noiseless DC path to a floating node takes 1 GOhm at the operating point and 1e15 Ohm
+* in the AC and noise runs (ac=). At 1 GOhm these paths would put poles at 1 kHz and below,
+* inside the integrated band, and hold nodes that float in the real column.
 Vfd fd_level 0 {vpix-0.1}
-Rfd xpixel.fd fd_level 1g noisy=0
+Rfd xpixel.fd fd_level 1g ac=1e15 noisy=0
 
 * column as in column.spice, with the CDS amplifier opened up
 Xbias vbn vbc ib_ota ib_cmp ib_sh vdd 0 bias
 Xsink col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix 0 column_sink
 
 * The sink gate is held through the row, so it takes its DC level through a noiseless path.
-Rsinkgate vbn xsink.sink 1g noisy=0
+Rsinkgate vbn xsink.sink 1g ac=1e15 noisy=0
 Xota vref sum out_cds ib_ota vdd 0 ota
 Xarray col sum out_cds phi_s phi_s_b phi_r phi_az phi_g g8 vdd 0 vpix cds_array
 Xcmp col vref vthr phi_az clk force_g1 force_g8 g8 ib_cmp vdd 0 comparator
@@ -91,10 +94,8 @@ Cw_g8 g8 0 5f
 XCbus out 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCbusref out_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
-* Give the summing node its DC level once phi_r is open. 1 GOhm is 2000 times the impedance
-* of the summing-node capacitance at the lowest frequency integrated, and it is noiseless
-* because the real node has no such path.
-Rsum sum out_cds 1g noisy=0
+* Give the summing node its DC level once phi_r is open. The real node has no such path.
+Rsum sum out_cds 1g ac=1e15 noisy=0
 
 * Pilot resistors across the fully-on nfet_g5v0d10v5 switches. The kit gives these channels
 * negative thermal noise, so each one's channel share is replaced by 4kT gds through the
@@ -168,26 +169,32 @@ alterparam parasitic = $cp_value
 alterparam plate = $cb_value
 alterparam drive_vsh=0
 
-* CDS removes most 1/f noise of the pixel and the OTA because its two samples are 3.2 us
-* apart, so every run starts at 1/(2 x 3.2 us) = 156 kHz. 10 GHz is far above every pole.
+* Every run covers 10 Hz to 10 GHz, and noise_post.py weights the spectra with the sampling
+* instants. The per-device spectra exist only in the spectrum plot and only with a summary
+* count, so each run writes that plot whole as a binary raw file.
+set filetype=binary
 
-* phi_r opens, weight 1/8 (7/8 of the charge leaves with 7C)
+* phi_r opens, weight (1 - 7 plate)/8 (7C and its plate parasitic take the rest of the charge)
 alterparam reset_on=1
 alterparam az_on=1
 alterparam gate_on=0
 reset
 op
 print @m.xarray.xsn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_reset_op.txt
-noise v(q_reset) vref dec 20 156.25k 10g 1
-print all > noise_reset.txt
+noise v(q_reset) vref dec 20 10 10g 1
+print onoise_total > noise_reset_total.txt
+setplot previous
+write noise_reset.raw
 
 * phi_az falls and parks 7C, weight 7C/(8 Cf) = 7/8
 alterparam reset_on=0
 reset
 op
 print @m.xarray.xsn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_park_op.txt
-noise v(q_park) vref dec 20 156.25k 10g 1
-print all > noise_park.txt
+noise v(q_park) vref dec 20 10 10g 1
+print onoise_total > noise_park_total.txt
+setplot previous
+write noise_park.raw
 
 * phi_sh falls at the end of the transfer, weight 1/(8 C_H)
 alterparam az_on=0
@@ -196,8 +203,10 @@ alterparam track_on=1
 reset
 op
 print @m.xarray.xsn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_transfer_op.txt
-noise v(q_hold) vref dec 20 156.25k 10g 1
-print all > noise_transfer.txt
+noise v(q_hold) vref dec 20 10 10g 1
+print onoise_total > noise_transfer_total.txt
+setplot previous
+write noise_transfer.raw
 
 * S/H followers and bus while the sample is converted, weight 1/(8 a)
 * The hold switch is left on to set the gate's DC level, and its share is dropped later.
@@ -205,7 +214,9 @@ alterparam track_on=0
 reset
 op
 print @m.xarray.xsn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_hold_op.txt
-noise v(out_ref,out) vref dec 20 156.25k 10g 1
-print all > noise_hold.txt
+noise v(out_ref,out) vref dec 20 10 10g 1
+print onoise_total > noise_hold_total.txt
+setplot previous
+write noise_hold.raw
 .endc
 .end
