@@ -45,8 +45,8 @@ XMbn mirror vbn bdegen vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 
 
 * degeneration, one sink unit's share of the sink's resistor, also under the vbc stack
 * so that the cascode gate rises with the current device's source
-XRbd bdegen vss vss sky130_fd_pr__res_high_po_0p35 l=80
-XRcd cdegen vss vss sky130_fd_pr__res_high_po_0p35 l=80
+XRbd bdegen vss vss sky130_fd_pr__res_high_po_0p35 l=120
+XRcd cdegen vss vss sky130_fd_pr__res_high_po_0p35 l=120
 
 * vbc, diode over a narrow device in triode that sets the current device's drain near 0.2 V
 XMcd vbc vbc drop vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

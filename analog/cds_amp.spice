@@ -15,26 +15,28 @@ XSN col phi_s top vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=4
 XSP col phi_s_b top vpix sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input capacitor, eight units, bottom plates on the column side
-XCIN1 sum top sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCIN2 sum top sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCIN3 sum top sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCIN4 sum top sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCIN5 sum top sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCIN6 sum top sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCIN7 sum top sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCIN8 sum top sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* 10 um units of about 205 fF keep the array under 1,600 um2 and load the column less while it
+* recovers from the charge transfer.
+XCIN1 sum top sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN2 sum top sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN3 sum top sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN4 sum top sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN5 sum top sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN6 sum top sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN7 sum top sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIN8 sum top sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feedback C
-XCF sum out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCF sum out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feedback 7C, output plate on p7
-XC7A sum p7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XC7B sum p7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XC7C sum p7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XC7D sum p7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XC7E sum p7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XC7F sum p7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XC7G sum p7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XC7A sum p7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC7B sum p7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC7C sum p7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC7D sum p7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC7E sum p7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC7F sum p7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC7G sum p7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * OTA reset, small because 1/8 of its charge stays in the result
 XRN sum phi_r out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

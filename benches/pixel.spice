@@ -12,8 +12,8 @@ XMRST vpix rst fd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145
 XMTX fd tx pd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0 pd=1.58 ps=0
 * source follower, 4 um by 2 um to cut its 1/f noise, the largest share of the read noise
 XMSF vpix fd sf vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* row select, 1 um for about 70 mV of drop at 10 uA
-XMSEL sf sel col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* row select, 1.5 um for about 70 mV of drop at 15 uA
+XMSEL sf sel col vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * floating diffusion, 0.2 pF
 * The junctions of its two devices leak about 15 fA at 105 C. On 0.2 pF that drifts a dark row by
 * under 0.2 mV at the column between the two CDS samples.
