@@ -3,10 +3,10 @@
 CONFIG := signoff/column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff readout pending
+.PHONY: test unit signoff readout pending area crossings
 
 # what CI runs
-test: unit signoff
+test: unit area signoff
 
 unit:
 	python3 tests/run.py
@@ -24,3 +24,11 @@ pending:
 # whole-column readout at the typical corner
 readout:
 	signoff sim $(CONFIG) readout --corner tt
+
+# capacitor area of the column's netlists
+area:
+	python3 scripts/cap_area.py
+
+# each block's shortest bench at the crossing corners, outside CI
+crossings:
+	python3 crossings/run.py
