@@ -42,25 +42,28 @@ XMnd2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XMnm pload ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpd pload pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* follower loads, six and two units of the diode, wide for 0.3 V of headroom at 1.71 V
+* follower loads, four units of the diode each, wide for 0.3 V of headroom at 1.71 V
 * Keep L at 1 um. The load drains kick pload when the output steps at hold, and with 2 um
 * the slower line left 130 uV of error at 5.8 us at the slow corner.
 XMlm1 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMlm2 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMlm3 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMlm4 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMlm5 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMlm6 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMlr1 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMlr2 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlr3 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlr4 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* main follower, three units of the replica, well on source, L of 1 um for output resistance
+* main follower, well on source, L of 1 um for output resistance
 XMf1 vss gate out out sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMf2 vss gate out out sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMf3 vss gate out out sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* replica follower on vped
-XMfr vss vped out_ref out_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* replica follower on vped, equal to the main one
+* Equal currents into equal bus loads make both outputs answer a bias or supply disturbance
+* alike. With a replica at a third of the current, the end of a calibration row moved
+* out_ref - out by 88 uV inside the read window.
+XMfr1 vss vped out_ref out_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMfr2 vss vped out_ref out_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gain bit latch, transparent while phi_sh is high
 XMgn g8 sh bit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -17,27 +17,27 @@ Rfg8 force_g8_d force_g8 1k
 Rfg1 force_g1_d force_g1 1k
 
 * photocharge per row: warm-up, 0 to 70 mV in nine levels, 0 to 600 mV in nine levels
-* The bench pixel converts near 1.3 mV per nA of photocurrent over the 0.38 us of TX at tt.
+* The bench pixel converts near 0.6 mV per nA of photocurrent over the 0.18 us pulse at tt.
 Iph pd 0 pwl(0 0
-+ 2.9u 0 2.91u 0.0n 3.29u 0.0n 3.3u 0
-+ 10.9u 0 10.91u 0.0n 11.29u 0.0n 11.3u 0
-+ 18.9u 0 18.91u 7.1n 19.29u 7.1n 19.3u 0
-+ 26.9u 0 26.91u 13.0n 27.29u 13.0n 27.3u 0
-+ 34.9u 0 34.91u 19.8n 35.29u 19.8n 35.3u 0
-+ 42.9u 0 42.91u 26.7n 43.29u 26.7n 43.3u 0
-+ 50.9u 0 50.91u 33.5n 51.29u 33.5n 51.3u 0
-+ 58.9u 0 58.91u 40.2n 59.29u 40.2n 59.3u 0
-+ 66.9u 0 66.91u 47.1n 67.29u 47.1n 67.3u 0
-+ 74.9u 0 74.91u 53.8n 75.29u 53.8n 75.3u 0
-+ 82.9u 0 82.91u 0.0n 83.29u 0.0n 83.3u 0
-+ 90.9u 0 90.91u 57.6n 91.29u 57.6n 91.3u 0
-+ 98.9u 0 98.91u 114.7n 99.29u 114.7n 99.3u 0
-+ 106.9u 0 106.91u 171.2n 107.29u 171.2n 107.3u 0
-+ 114.9u 0 114.91u 227.2n 115.29u 227.2n 115.3u 0
-+ 122.9u 0 122.91u 283.0n 123.29u 283.0n 123.3u 0
-+ 130.9u 0 130.91u 338.9n 131.29u 338.9n 131.3u 0
-+ 138.9u 0 138.91u 394.9n 139.29u 394.9n 139.3u 0
-+ 146.9u 0 146.91u 451.4n 147.29u 451.4n 147.3u 0)
++ 2.9u 0 2.91u 0.0n 3.09u 0.0n 3.1u 0
++ 10.9u 0 10.91u 0.0n 11.09u 0.0n 11.1u 0
++ 18.9u 0 18.91u 15.0n 19.09u 15.0n 19.1u 0
++ 26.9u 0 26.91u 27.4n 27.09u 27.4n 27.1u 0
++ 34.9u 0 34.91u 41.8n 35.09u 41.8n 35.1u 0
++ 42.9u 0 42.91u 56.4n 43.09u 56.4n 43.1u 0
++ 50.9u 0 50.91u 70.7n 51.09u 70.7n 51.1u 0
++ 58.9u 0 58.91u 84.9n 59.09u 84.9n 59.1u 0
++ 66.9u 0 66.91u 99.4n 67.09u 99.4n 67.1u 0
++ 74.9u 0 74.91u 113.6n 75.09u 113.6n 75.1u 0
++ 82.9u 0 82.91u 0.0n 83.09u 0.0n 83.1u 0
++ 90.9u 0 90.91u 121.6n 91.09u 121.6n 91.1u 0
++ 98.9u 0 98.91u 242.1n 99.09u 242.1n 99.1u 0
++ 106.9u 0 106.91u 361.4n 107.09u 361.4n 107.1u 0
++ 114.9u 0 114.91u 479.6n 115.09u 479.6n 115.1u 0
++ 122.9u 0 122.91u 597.4n 123.09u 597.4n 123.1u 0
++ 130.9u 0 130.91u 715.5n 131.09u 715.5n 131.1u 0
++ 138.9u 0 138.91u 833.7n 139.09u 833.7n 139.1u 0
++ 146.9u 0 146.91u 953.0n 147.09u 953.0n 147.1u 0)
 
 * pixel and column
 Xbench pd force_g1 force_g8 col out_cds g8 out out_ref gain8 vdd vpix 0 pixel_column

@@ -1,20 +1,34 @@
 * bench row driver and reference levels
 
 * pixel rows, 8 us period, 2 ns edges through 1 kOhm
+* Rows calfirst to calfirst + calrows - 1 are calibration rows: SEL is held low and phi_cal high
+* for the whole row, and every other phase runs as in a pixel row.
 .subckt row_driver sel rst tx phi_s phi_s_b phi_r phi_az phi_g clk phi_sh phi_shd
 + phi_cal phi_cal_b phi_bs vss
-+ params: rowvpix=3.3 rowvdd=1.8 clkhigh=0.5u
++ params: rowvpix=3.3 rowvdd=1.8 clkhigh=0.5u calfirst=0 calrows=0 txhigh=2.5
+
+* calibration window
+* With no calibration rows the window keeps the first row's edges at zero amplitude, so it adds no
+* time point that the pixel rows do not have.
+.param calstart={calfirst*8u}
+.param calwidth={max(calrows, 1)*8u - 4n}
+.param callevel={calrows > 0 ? rowvpix : 0}
 
 * column-line phases at vpix
-Vsel sel_d vss pulse(0 {rowvpix} 0 2n 2n 7.996u 8u)
-Vtx tx_d vss pulse(0 {rowvpix} 2.8u 2n 2n 0.598u 8u)
+* SEL is the row pulse less the calibration window, whose edges meet the row pulse's own.
+Vsel sel_r vss pulse(0 {rowvpix} 0 2n 2n 7.996u 8u)
+Vselcal sel_d sel_r pulse(0 {-callevel} {calstart} 2n 2n {calwidth} {calwidth + 8u} 1)
+* TX high at 2.5 V holds the photodiode's level during the transfer near 1.3 V, under the
+* floating diffusion even in overrange, so a bright row leaves no charge behind for the next.
+Vtx tx_d vss pulse(0 {txhigh} 2.8u 2n 2n 0.598u 8u)
 Vphis phi_s_d vss pwl(0 0 0.2u 0 0.202u {rowvpix} 2.6u {rowvpix} 2.602u 0 4.2u 0 4.202u {rowvpix}
 + 6.9u {rowvpix} 6.902u 0 8u 0) r=0
 Vphisb phi_s_b_d vss pwl(0 {rowvpix} 0.2u {rowvpix} 0.202u 0 2.6u 0 2.602u {rowvpix} 4.2u {rowvpix}
 + 4.202u 0 6.9u 0 6.902u {rowvpix} 8u {rowvpix}) r=0
 Vbs phi_bs_d vss pulse(0 {rowvpix} 7.0u 2n 2n 0.798u 8u)
-Vcal phi_cal_d vss 0
-Vcalb phi_cal_b_d vss {rowvpix}
+Vcal phi_cal_d vss pulse(0 {callevel} {calstart} 2n 2n {calwidth} {calwidth + 8u} 1)
+Vcalb phi_cal_b_d vss pulse({rowvpix} {rowvpix - callevel} {calstart} 2n 2n {calwidth}
++ {calwidth + 8u} 1)
 
 * reset at the row driver's pumped level
 Vrst rst_d vss pulse(0 5.0 0.2u 2n 2n 0.798u 8u)
@@ -45,8 +59,11 @@ Rphishd phi_shd_d phi_shd 1k
 .ends row_driver
 
 * reference levels through 1 kOhm
+* In the calibration rows vcal falls by lcalstep at 2.8 us of every second row, the second, fourth
+* and so on, and returns at the end of that row.
 .subckt levels vref vthr vhr vsh vped vcal vss
 + params: lvdd=1.8 lvref=0.75 lthreshold=0.063 lvhr=0.75 lshdrop=1.0 lpedestal=0.028 lvcal=1.6
++ lcalfirst=0 lcalrows=0 lcalstep=0.06
 * vsh sits a fixed drop under vdd, so that a railed out_cds still leaves the held gate above
 * ground and the S/H load keeps its headroom at 1.71 V
 Vvref vref_d vss {lvref}
@@ -54,7 +71,11 @@ Vvthr vthr_d vss {lvref-lthreshold}
 Vvhr vhr_d vss {lvhr}
 Vvsh vsh_d vss {lvdd-lshdrop}
 Vvped vped_d vss {lvdd-lshdrop+lpedestal}
-Vvcal vcal_d vss {lvcal}
+Vvcal vcal_r vss {lvcal}
+* The step source is turned round, so that its pulse is positive: ngspice drops the minus sign of
+* a negated term after the ? of a conditional.
+Vvcalstep vcal_r vcal_d pulse(0 {lcalrows > 1 ? lcalstep : 0} {lcalfirst*8u + 10.8u} 2n 2n 5.196u
++ 16u {max(floor(lcalrows/2), 1)})
 Rvref vref_d vref 1k
 Rvthr vthr_d vthr 1k
 Rvhr vhr_d vhr 1k

@@ -21,8 +21,8 @@ Vg1 g1_d 0 0
 Rg1 g1_d force_g1 1k
 
 * photocharge in the second row, pulled from pd while TX is high
-* 50 nA for 0.38 us gives near 75 mV; the first run below scales it to 75 mV.
-Iph pd 0 pwl(0 0 10.9u 0 10.91u {50n*charge_scale} 11.29u {50n*charge_scale} 11.3u 0)
+* 105 nA for 0.18 us gives near 75 mV; the first run below scales it to 75 mV.
+Iph pd 0 pwl(0 0 10.9u 0 10.91u {105n*charge_scale} 11.09u {105n*charge_scale} 11.1u 0)
 
 * pixel, column line and the column under its row driver
 Xpixel col sel rst tx pd vpix 0 pixel

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import inl_post as inl  # noqa: E402
 import readout_post as readout  # noqa: E402
-from test_readout_post import synthetic  # noqa: E402
+from test_readout_post import SH_GAIN, synthetic  # noqa: E402
 
 GAIN8 = [0.0] + list(np.linspace(0, 0.070, 9))
 GAIN1 = list(np.linspace(0, 0.600, 9))
@@ -59,8 +59,8 @@ class Sweep(unittest.TestCase):
         _, values = inl.figures(waves, range(1, 10), range(10, 19))
         self.assertLess(values["inl_g8_pct"], 0.01)
         self.assertLess(values["inl_g1_pct"], 0.01)
-        self.assertAlmostEqual(values["slope_g8"], 8 * readout.SH_GAIN, places=3)
-        self.assertAlmostEqual(values["slope_g1"], readout.SH_GAIN, places=3)
+        self.assertAlmostEqual(values["slope_g8"], 8 * SH_GAIN, places=3)
+        self.assertAlmostEqual(values["slope_g1"], SH_GAIN, places=3)
 
     def test_wrong_forced_gain_fails(self):
         gains = self.gains()
