@@ -40,30 +40,39 @@ XMgate vsh sh gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 XMnd1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnd2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnm pload ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpd pload pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMpd pload pload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* follower loads, four units of the diode each, wide for 0.3 V of headroom at 1.71 V
+* follower loads, four units of the diode each
+* 10 um wide so that the loads stay saturated with 0.25 V across them at ss and -40 C. At 5 um the
+* S/H gain rose by 0.6% from the dark end to full scale at 1.71 V with low resistors and capacitors.
 * Keep L at 1 um. The load drains kick pload when the output steps at hold, and with 2 um
 * the slower line left 130 uV of error at 5.8 us at the slow corner.
-XMlm1 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMlm2 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMlm3 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMlm4 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMlr1 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMlr2 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMlr3 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMlr4 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlm1 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMlm2 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMlm3 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMlm4 out pload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMlr1 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMlr2 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMlr3 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMlr4 out_ref pload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* main follower, well on source, L of 1 um for output resistance
-XMf1 vss gate out out sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMf2 vss gate out out sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* main follower, well on source, L of 1 um for output resistance, wide for a low V_SG
+XMf1 vss gate out out sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMf2 vss gate out out sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * replica follower on vped, equal to the main one
 * Equal currents into equal bus loads make both outputs answer a bias or supply disturbance
 * alike. With a replica at a third of the current, the end of a calibration row moved
 * out_ref - out by 88 uV inside the read window.
-XMfr1 vss vped out_ref out_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMfr2 vss vped out_ref out_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* replica gate, vped through 0.5 MOhm onto 0.7 pF
+* The held gate floats on C_H and Catt, so a load-current step lifts it through the follower's
+* gate-source capacitance. The replica gate gets a node of the same size so that it follows alike.
+* The thin-oxide lvt gate sits in inversion at vped, which is all it ever sees.
+XRped vped pedgate vss sky130_fd_pr__res_high_po_0p35 l=160
+XMped vss pedgate vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMfr1 vss pedgate out_ref out_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMfr2 vss pedgate out_ref out_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * gain bit latch, transparent while phi_sh is high
 XMgn g8 sh bit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -79,6 +88,7 @@ Cw_gate gate vss 3f
 Cw_plate plate vss 5f
 Cw_out out vss 5f
 Cw_ref out_ref vss 5f
+Cw_pedgate pedgate vss 2f
 Cw_pload pload vss 2f
 .ends sample_hold
 

@@ -6,7 +6,7 @@ corner=${1:-tt}
 out=build/bench_times
 mkdir -p "$out"
 printf '%-20s %10s\n' bench cpu_s
-for bench in readout inl cds_gain settle noise ota_loop threshold bias_startup \
+for bench in readout inl cds_gain gain_offset_step settle noise ota_loop threshold bias_startup \
         sample_hold_block column_sink_block comparator_block; do
     echo "timing $bench at $corner" >&2
     /usr/bin/time -f '%U %S' -o "$out/$bench.time" \
