@@ -79,6 +79,15 @@ foreach level low mid high
   let offset_g1_$level = 1000 * (out1_$level - ref1_$level)
   let mismatch_$level = offset_g8_$level / 8 - offset_g1_$level
 end
+
+* refuse implausible offsets
+* A railed or dead amplifier gives equal outputs at every level, so its change would read zero.
+foreach level low mid high
+  if abs(offset_g8_$level) > 50 or abs(offset_g1_$level) > 20
+    echo error: the offsets of column $level are implausible
+    quit 1
+  end
+end
 let drop_mv = 1000 * $drop_volts
 echo "drop_mv = $&drop_mv"
 echo "reset_1450_v = $&reset_low"

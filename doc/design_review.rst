@@ -5,7 +5,7 @@ The plan of the column was reviewed before design work by readers who had no par
 concrete cases through it. Each finding below has the case that failed, its severity, the fix that the
 design now carries, and the run that shows the fix holding. Rows are those of ``signoff/column.toml``
 and figures come from the schematic in the CI run of ``signoff run signoff/column.toml`` at commit
-8d77fca, worst over the three corners. A finding marked open has no run yet, and its part stands in the
+9d8a1c1, worst over the three corners. A finding marked open has no run yet, and its part stands in the
 pending list (``signoff/pending``).
 
 First review
@@ -26,23 +26,23 @@ First review
      - serious
      - The follower gate is held at vsh while the far plate of C_H tracks out_cds. The vsh switch opens
        first and the far plate then moves to vref, so the sample is inverted and the follower always conducts.
-     - rows ``inl_gain8`` and ``inl_gain1`` (0.050% worst); rows ``sh_follower_headroom`` and
-       ``sh_follower_headroom_hold`` (995 and 558 mV least)
+     - rows ``inl_gain8`` and ``inl_gain1`` (0.036% worst); rows ``sh_follower_headroom`` and
+       ``sh_follower_headroom_hold`` (900 and 760 mV least)
    * - R2
      - Parking 7C on vref after a reset across the OTA multiplies the OTA offset by 8 at gain 8 (40 mV for a
        5 mV offset) and stops the cancellation of 1/f noise.
      - serious
      - 7C is shorted onto the summing node when it leaves the feedback, so no charge moves and the output
        offset is the OTA offset at both gains.
-     - ``cds_gain`` prints the output offset at both gains (9.0 and 1.3 mV at tt); ``noise`` prints each
-       sampling event
+     - ``cds_gain`` prints the output offset at both gains (10.8 and 1.5 mV at tt); ``noise`` weights
+       each sampling event
    * - R3
      - Zero signal sat at the bottom of the ADC window, and V_SG moved the window by 0.47 V over corners, so a
        column with a negative offset read code 0.
      - serious
      - A replica follower on vped is converted against the main one, which cancels V_SG and adds a
        pedestal. The threshold is centred at 63.0 mV.
-     - rows ``adc_window_zero`` and ``adc_window_top`` (codes 295 and 3241)
+     - rows ``adc_window_zero`` and ``adc_window_top`` (codes 248 and 2935)
    * - R4
      - Samples reach the calibration engine one row late, so an unlabelled pass averaged one zero row into
        the 60 mV rows (gain coefficient 14% high).
@@ -54,7 +54,7 @@ First review
        ground.
      - serious
      - SEL is high for the whole pixel row and phi_cal for the whole calibration row.
-     - row ``column_floor`` over twelve consecutive rows with an overrange (0.56 V least); ``readout``
+     - row ``column_floor`` over seventeen consecutive rows with an overrange (0.45 V least); ``readout``
        prints ``cmp_in_min_v``
    * - R6
      - Bisection of the decision point and 8-row calibration passes on transistors need 290 to 1250
@@ -62,34 +62,34 @@ First review
      - serious
      - One transient per decision sample (one auto-zero, then a staircase with a strobe each step), and the
        averaging of calibration rows moved to the model.
-     - ``threshold`` runs one transient of 7.25 us per sample; the whole CI run took 168 s on 8 cores
+     - ``threshold`` runs one transient of 7.25 us per sample; ``make test`` in CI took 621 s on 8 cores
    * - R7
      - A constant-gm bias gives about 1.4 times less current at ss_cold, so bandwidth and reset-loop phase
        margin were not both reachable.
      - serious
      - OTA at 130 uA, bias cut to 15 uA, a nulling resistor near 1/gm2, and a reset-loop bench that keeps
        the column line, phi_s and the pixel follower in the loop.
-     - rows ``pm_reset`` (59.6 deg) and ``settling`` (372 ns at ss_cold)
+     - rows ``pm_reset`` (59.3 deg) and ``settling`` (681 ns at ss_cold)
    * - R8
      - RST at vpix + 1.2 V gave a soft reset and a column reset level down to 1.19 V at ss_cold.
      - minor
      - RST high is 5.0 V and vpix is 3.3 V +/- 5%.
-     - ``readout`` prints ``reset_level_v`` (1.48 V least, at ss_cold)
+     - ``readout`` prints ``reset_level_v`` (1.44 V least, at ss_cold)
    * - R9
      - The noise total left out the sampled charge of the reset and phi_s switches.
      - minor
      - The budget is built per sampling event.
-     - row ``noise`` prints each event beside the total (134.6 uV worst)
+     - row ``noise`` prints the column, amplifier and S/H groups beside the total (117.4 uV worst)
    * - R10
      - An nfet_01v8_lvt hold switch leaks 70 to 165 pA at ff_hot, a droop of 0.5 to 1 mV.
      - minor
      - Switches on the follower gate are nfet_01v8 with L of 0.5 um or more.
-     - row ``sh_leakage`` (2.5 pA at ff_hot); ``inl`` reads at the end of the hold window
+     - row ``sh_leakage`` (2.8 pA at ff_hot); ``inl`` reads at the end of the hold window
    * - R11
      - The sink current flowing through the vcal gate makes the 60 mV calibration step column-dependent.
      - minor
      - The sink gate is pulled to vss while phi_cal is high.
-     - row ``sink_off_in_calibration`` (0.66 nA); the calibration bench is open
+     - row ``sink_off_in_calibration`` (0.98 nA); the calibration bench is open
    * - R12
      - The S/H needed three ordered edges from one phase.
      - minor
@@ -104,7 +104,7 @@ First review
      - The decision window's total matched neither the linear nor the root-sum-square sum of its parts.
      - minor
      - Systematic 3 mV plus random 3.9 mV at 3 sigma about 63.0 mV gives 56.1 to 69.9 mV.
-     - row ``decision`` (61.5 to 64.8 mV)
+     - row ``decision`` (60.1 to 65.9 mV)
 
 Second review
 -------------
@@ -126,14 +126,16 @@ Second review
      - 7C leaves the feedback and is shorted onto the summing node when phi_az falls (2.5 us), after phi_r
        opens and before phi_s opens, in every row. At phi_g it returns to out_cds only for gain 1. The phi_s
        injection then refers to the input as q/(8C) at both gains.
-     - row ``gain_offset_step``, the gain-8 offset over 8 less the gain-1 offset (-0.10 to -0.21 mV)
+     - row ``gain_offset_step``, the change of the gain-8 offset over 8 less the gain-1 offset over the
+       reset range (under 0.1 uV); at one level the difference is -0.12 to -0.25 mV
    * - S2
      - The level plan lets out_ref - out run from -5 to 635 mV against an ADC range of 0 to 600 mV, so a
        full-scale gain-1 pixel and a dark gain-8 pixel with a negative offset both clip.
      - serious
-     - A fixed capacitor at the follower gate sets the S/H gain near 0.87 and the pedestal is raised to about
-       28 mV. The calibration coefficient restores the scale.
-     - rows ``sh_full_scale`` (553 mV), ``sh_pedestal`` (28 to 29 mV), ``adc_window_zero`` and
+     - A fixed capacitor at the follower gate sets the S/H gain near 0.80 (0.87 at first, lowered for
+       overrange, see T5) and the pedestal is raised to about 28 mV. The calibration coefficient restores
+       the scale.
+     - rows ``sh_full_scale`` (514 mV), ``sh_pedestal`` (28 to 29 mV), ``adc_window_zero`` and
        ``adc_window_top``
    * - S3
      - One ADC channel serves 16 columns, so the first columns of a row can be converted before that row
@@ -143,3 +145,85 @@ Second review
      - The calibration configuration is latched with the gain bit when phi_sh falls and returned to the
        engine beside each code, in place of a fixed one-row delay.
      - open: the calibration engine is not built yet; the rule stands in its pending row
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by running its benches with waveforms saved, re-integrating its noise
+spectra, and running cases that its benches did not run: crossings, calibration rows on transistors,
+mismatch seeds on the whole readout and a cold power-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The noise figure cut every event's spectrum at 156 kHz, where the CDS weighting of the real sampling
+       instants exceeds 1 from about 50 kHz. Weighted from 10 Hz, the first cut read about 169 uV at
+       ff_hot against 150 uV.
+     - serious
+     - Every event is integrated from 10 Hz with the weighting of its sampling instants, device by device.
+       The sink gate is sampled once a row, so the bias block's noise cancels, and the sink is degenerated
+       by 0.3 V.
+     - row ``noise`` (107.7 / 98.8 / 117.4 uV at tt / ss_cold / ff_hot); the weighting's known-answer tests in ``tests/test_noise_post.py``
+   * - T2
+     - Settling was measured from a stiff 5 kOhm source. With the bench pixel on the column the gain-8
+       step settled in 1.09 to 1.19 us at ss_cold, and the bench pixel's floating diffusion drooped.
+     - serious
+     - ``settle`` drives the column from the bench pixel. The bench pixel's floating diffusion has 0.2 pF
+       and its transfer gate no source junction. The sink carries 15 uA and the capacitor units are 205 fF.
+     - rows ``settling`` (561 and 681 ns at ss_cold, -40 and 105 C) and ``settling_every_corner``; dark rows of ``readout``
+   * - T3
+     - The next row's reset kicked vref, which held C_H's far plate, so the held output moved by up to
+       0.67 mV inside the read window.
+     - serious
+     - The far plate holds on vhr, a level of its own. The replica follower equals the main one and its
+       gate follows like the held gate, so bias disturbances reach both outputs alike.
+     - row ``hold_flat`` (31 / 37 / 45 uV); see the crossing runs in ``doc/design_notes.rst`` for the
+       one crossing where it is missed
+   * - T4
+     - The readout check had a 30 mV tolerance at one read instant and compared each row with the step
+       read on the column.
+     - serious
+     - The readout holds four calibration rows, fits each gain's offset and step, and checks every pixel row
+       within 2 mV at the output over the whole read window, with named steps found in the same run and
+       rows within 3 mV of the decision on each side.
+     - rows ``readout_typical``, ``readout`` and ``readout_mismatch`` (no error at any corner, nor in any of 18 mismatch samples); tests in
+       ``tests/test_readout_post.py``
+   * - T5
+     - In overrange the held gate and the comparator input fell below ground (-0.17 V at ff_hot).
+     - serious
+     - vsh sits 1.0 V under vdd with a S/H gain near 0.80, and the comparator inputs are attenuated to 0.45.
+     - rows ``held_gate_floor`` (-0.054 V least) and ``comparator_input_floor`` (0.39 V least)
+   * - T6
+     - C_H's bottom plate was on the floating held gate.
+     - minor
+     - The bottom plate is on the driven far plate. The kit's MIM model has no substrate capacitance, so no
+       simulation shows the difference.
+     - netlist ``analog/sample_hold.spice``; no run covers it
+   * - T7
+     - The column carried 7,940 um2 of MIM, half of it the sink-gate filter.
+     - serious
+     - The filter is gone (the gate is held), decoupling is thin-oxide, units are 205 fF, C_H is 0.6 pF.
+     - ``make area`` in CI (2,899 um2) and its tests in ``tests/test_cap_area.py``
+   * - T8
+     - The start-up bench saw only the bias core, while the sink took 24 to 39 us to settle.
+     - minor
+     - ``bias_startup`` takes the worse of the bias core and the sink current reaching 1% of final.
+     - row ``startup`` (6.9 us at every corner)
+   * - T9
+     - gain_offset_step was read at one reset level, so it could not see an offset that depends on it.
+     - minor
+     - The new ``gain_offset_step`` bench reads its change over reset levels of 1.45, 1.675 and 1.9 V.
+     - row ``gain_offset_step`` (under 0.1 uV)
+   * - T10
+     - Column power follows the bias resistor (295 to 438 uW at tt as the resistors move).
+     - minor
+     - Reported, because the limit is at the typical corner.
+     - row ``power`` (367 uW at tt); the crossing runs give 308 and 458 uW at tt with high and low
+       resistors. The datasheet is not written yet.

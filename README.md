@@ -13,8 +13,9 @@ transferred. Figures are referred to the column line, where full scale is 0.6 V.
  pixel --col--+--[phi_s TG]--Cin 8C--+--(-) OTA --out_cds--> S/H: C_H, follower gate on vsh --> out
    |          |                      |   C always; 7C on out_cds or parked on the summing node     out_ref (replica on vped)
  column_sink  +--Ca--> preamp --> StrongARM --> SR latch + force_g1/force_g8 --> g8 --> 7C control; S/H bit latch --> gain8
- (vcal gate)     vref/vthr --Ca--^  (auto-zeroed on the reset level)
- bias (beta multiplier, start-up) --> sink gates, OTA, preamplifier, S/H followers
+ (gate held,     vref/vthr --Ca--^  (auto-zeroed on the reset level)
+  vcal gate)
+ bias (beta multiplier, start-up) --> sink gate sample, OTA, preamplifier, S/H followers
 ```
 
 The whole circuit is hand-written SPICE on the PDK's devices, one block a file in `analog/`. The
@@ -24,33 +25,46 @@ and are listed in `signoff/pending`.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the CI run of
-`signoff run signoff/column.toml` at commit 8d77fca (2026-12-22), read from its
+`signoff run signoff/column.toml` on a clean clone at commit 9d8a1c1 (2026-12-23), read from its
 `build/signoff/column/spec/values.csv`. The noise figure is a `.noise` estimate with sampled kT/C
-added, at 105 C, because ngspice has no periodic noise analysis.
+added, at 105 C, integrated from 10 Hz with the weighting of the real sampling instants, because
+ngspice has no periodic noise analysis. The stretch noise row (90 uV) is missed at every corner and
+gates nothing.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | whole-column reads in error (`readout`) | 0 | 0 | 0 | 0 |
-| column power, both supplies | 400 uW at tt | 351 uW | | |
-| gain-8 closed-loop gain before correction | 7.84 to 8.16 | 7.9986 | 7.9981 | 7.9982 |
-| INL, column line to S/H output, gain 8 | 0.15% | 0.028% | 0.029% | 0.046% |
-| INL, column line to S/H output, gain 1 | 0.15% | 0.005% | 0.018% | 0.050% |
-| gain-8 settling of a 0.6 V step to 0.1% | 1000 ns at ss_cold | | 355 ns (-40 C), 372 ns (105 C) | |
-| gain-8 noise, input referred, 105 C | 150 uV (stretch 90 uV) | 117.2 uV | 102.1 uV | 134.6 uV |
-| OTA phase margin, gain-8 transfer | 45 deg | 101 | 104 | 98 |
-| OTA phase margin, gain-1 transfer | 45 deg | 67 | 71 | 64 |
-| OTA phase margin, reset loop | 45 deg | 60.5 | 59.8 | 59.6 |
-| gain decision, mean +/- 3 sigma of 30 mismatch samples | 55 to 72 mV | 61.7 to 64.7 mV | 61.5 to 64.7 mV | 61.7 to 64.8 mV |
-| bias start-up, worse of 1 us and 1 ms ramps | 20 us | 1.25 us | 1.44 us | 0.99 us |
+| the same, each of six mismatch samples (`readout_mismatch`) | 0 | 0 | 0 | 0 |
+| column power, both supplies | 400 uW at tt | 367 uW | | |
+| gain-8 closed-loop gain before correction | 7.84 to 8.16 | 7.9985 | 7.9985 | 7.9960 |
+| the same, ten mismatch samples a corner (`gain8_mismatch`) | 7.84 to 8.16 | 7.990 to 8.001 over all 30 | | |
+| INL, column line to S/H output, gain 8 | 0.15% | 0.036% | 0.020% | 0.015% |
+| INL, column line to S/H output, gain 1 | 0.15% | 0.005% | 0.011% | 0.005% |
+| gain-8 settling of a 0.6 V step to 0.1%, bench pixel on the column | 1000 ns at ss_cold | | 561 ns (-40 C), 681 ns (105 C) | |
+| the same at each corner's own temperature (`settling_every_corner`) | 1000 ns | 506 ns | 561 ns | 470 ns |
+| gain-8 noise, input referred, 105 C | 150 uV (stretch 90 uV) | 107.7 uV | 98.8 uV | 117.4 uV |
+| OTA phase margin, gain-8 transfer | 45 deg | 102 | 105 | 100 |
+| OTA phase margin, gain-1 transfer | 45 deg | 65 | 69 | 62 |
+| OTA phase margin, reset loop | 45 deg | 61.4 | 59.3 | 60.8 |
+| gain decision, mean +/- 3 sigma of 30 mismatch samples | 55 to 72 mV | 60.3 to 65.7 mV | 60.2 to 65.7 mV | 60.1 to 65.9 mV |
+| start-up of bias core and sink, worse of 1 us and 1 ms ramps | 20 us | 6.9 us | 6.9 us | 6.9 us |
+| held output flat over the read window (`hold_flat`) | 73 uV | 31 uV | 37 uV | 45 uV |
+| least held gate in overrange (`held_gate_floor`) | -0.1 V | -0.029 V | -0.054 V | 0.058 V |
+| least comparator input in overrange (`comparator_input_floor`) | -0.1 V | 0.49 V | 0.56 V | 0.39 V |
+| gain-8 offset over 8 less gain-1 offset, change over reset 1.45 to 1.9 V | -0.5 to 0.5 mV | -0.04 uV | -0.08 uV | -0.06 uV |
 
-The stretch noise row (90 uV) is missed at every corner. The model, calibration and logic rows are not measured yet and stand
-in `signoff/pending`, with the drawn CDS amplifier on which the gain and settling rows must finally be
-shown.
+The model, calibration and logic rows are not measured yet and stand in `signoff/pending`, with the
+drawn CDS amplifier on which the gain and settling rows must finally be shown. The planted fault (one
+input capacitor unit left out, `tests/faults/cin_unit_missing.patch`) is caught by the `gain8` row.
 
 The configuration also holds rows of the project's own for the review findings (`doc/design_review.rst`).
-In the same run the least zero-input ADC code is 295 and the greatest gain-8 code 3241, the column never
-falls below 0.56 V, and the gain-8 offset over 8 and the gain-1 offset differ by 0.10 to 0.21 mV at the
-column.
+In the same run the least zero-input ADC code is 248 and the greatest gain-8 code 2935, the column never
+falls below 0.45 V, and the S/H maps 605 mV to at most 514 mV over a 28 to 29 mV pedestal. The CI run
+took 621 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings`) read every row
+without error, and miss the hold flatness at one crossing and the power limit at two, as the design
+notes record. Column power at tt moves from 308 to 458 uW as the resistors go from high to low (crossing runs),
+and a `signoff sim` readout run of the same design at ff_hot read 526 uW; the power row is judged at
+tt only.
 
 ## Required tools
 
@@ -63,26 +77,34 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 
 | command | what it does |
 |---|---|
-| `make readout` | the whole-column readout over twelve rows at the typical corner, printing its figures |
-| `make test` | what CI runs: the measurement unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | what CI runs: the measurement unit tests, the capacitor area, then `signoff run` on every configuration in `signoff/` |
+| `make readout` | the whole-column readout at the typical corner, printing every row and figure |
+| `make area` | capacitor area of the column's netlists, per block (`scripts/cap_area.py`) |
+| `make crossings` | each block's shortest bench at six crossing corners, outside CI, summarised in `build/crossings/summary.txt` |
 | `scripts/bench_times.sh CORNER` | CPU seconds of each bench at one corner, one thread |
 
 ## Blocks
 
 | block | file | ports |
 |---|---|---|
-| column sink | `analog/column_sink.spice` | col vcal phi_cal phi_cal_b vbn vbc vpix vss |
+| column sink | `analog/column_sink.spice` | col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix vss |
 | OTA | `analog/ota.spice` | inp inn out ib vdd vss |
 | CDS amplifier | `analog/cds_amp.spice` | col vref phi_s phi_s_b phi_r phi_az phi_g g8 out ib vdd vss vpix |
 | comparator | `analog/comparator.spice` | col vref vthr phi_az clk force_g1 force_g8 g8 ib vdd vss |
-| sample and hold | `analog/sample_hold.spice` | in vref vsh vped phi_sh phi_shd g8 out out_ref gain8 ib vdd vss |
+| sample and hold | `analog/sample_hold.spice` | in vhr vsh vped phi_sh phi_shd g8 out out_ref gain8 ib vdd vss |
 | bias | `analog/bias.spice` | vbn vbc ib_ota ib_cmp ib_sh vdd vss |
 | column | `analog/column.spice` | the five blocks connected, included by the benches |
 
 Each `ib` port takes 5 uA at typical from the bias block into a diode-connected nfet of the block's own.
+The sink carries 15 uA at typical. Its current device's gate is sampled from vbn while phi_bs is high
+and held through the rest of the row, so the bias block's noise is frozen through both CDS samples.
 The CDS amplifier keeps 7C's output plate on out_cds only while phi_az, or phi_g with g8 low, is high,
 and shorts it onto the summing node otherwise, so every charge injected after the reset refers to the
-input alike at both gains.
+input alike at both gains. The S/H holds C_H's far plate on vhr, a level that nothing else loads.
+
+The column carries 2,899 um2 of capacitors (`make area`): 2,712 um2 of MIM, of which the CDS array
+takes 1,600 um2 and the OTA's Miller capacitor 493 um2, and 187 um2 of thin-oxide gates used as
+decoupling, sink-gate hold and S/H replica-gate capacitors.
 
 ## Row timing
 
@@ -96,45 +118,57 @@ in the benches (`benches/row_driver.spice`).
 | phi_s | 0.2 to 2.6, 4.2 to 6.9 | vpix | Cin tracks the reset level, then the charge transfer |
 | phi_r | 0.2 to 2.4 | vdd | OTA reset |
 | phi_az | 0.2 to 2.5 | vdd | comparator auto-zero, 7C in the feedback |
-| TX | 2.8 to 3.4 | vpix | charge transfer in the pixel |
+| TX | 2.8 to 3.4 | 2.5 V | charge transfer in the pixel |
 | clk | 3.9 to 4.4 | vdd | comparator strobe |
 | phi_g | 4.0 to 6.9 | vdd | feedback set from g8 |
 | phi_sh | 4.2 to 5.6 | vdd | follower gate on vsh |
-| phi_shd | 4.2 to 5.65 | vdd | C_H far plate on out_cds, then on vref |
-| phi_cal | 0.0 to 8.0 | vpix | calibration rows only, with SEL low |
+| phi_shd | 4.2 to 5.65 | vdd | C_H far plate on out_cds, then on vhr |
+| phi_bs | 7.0 to 7.8 | vpix | sink gate sampled from vbn |
+| phi_cal | 0.0 to 8.0 | vpix | calibration rows only, with SEL low; vcal steps by 0 or -60 mV at 2.8 us |
 
-The levels are vref 0.75 V, vthr = vref - 63 mV, vsh 0.65 V and vped = vsh + 28 mV. The ADC converts
-out_ref - out, which is 28 mV + 0.87 G (V_reset - V_signal) at gain G.
+The levels are vref 0.75 V, vthr = vref - 63 mV, vhr 0.75 V, vsh = vdd - 1.0 V and vped = vsh + 28 mV.
+The ADC converts out_ref - out, which is about 28 mV + 0.80 G (V_reset - V_signal) at gain G plus the
+column's own offset. vsh follows vdd so that a railed out_cds in overrange leaves the held gate above
+-0.1 V while the S/H loads keep their headroom at 1.71 V. The first row after power-up runs with the sink
+off until its gate is first sampled at 7.0 us.
 
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, run by signoff at the three corners. The readout and
 INL benches write their waveforms and a Python script in `benches/` reads them. The bench pixel
 (`benches/pixel.spice`) is a 4T pixel of g5v0d10v5 devices on vpix whose photodiode is a charge source,
-driving a 2 pF MIM column line. The chip's ADC is an ideal 12-bit quantizer of out_ref - out over 0.6 V
-inside `benches/readout_post.py`.
+with a 0.2 pF floating diffusion, driving a 2 pF MIM column line. The chip's ADC is an ideal 12-bit
+quantizer of out_ref - out over 0.6 V inside `benches/readout_post.py`.
+
+The readout bench runs a warm-up row, four calibration rows as the calibration engine will drive them
+(vcal steps of 0 and 60 mV at forced gain 8 and gain 1), and twelve pixel rows with named column steps
+of 0, 20, 50, 61, 65, 90, 150, 300 and 580 mV, an overrange row, a 30 mV row and a dark row. A first
+transient of the same pixel and column finds the photocharge of each named step, because the bench
+pixel's conversion gain moves with the corner. Each pixel row must read within 2 mV at the output of
+the calibration rows' offset and step, scaled to its named step, over the whole read window from 5.8 us
+of its row to 4.2 us of the next.
 
 | bench | prints | simulated | CPU at tt |
 |---|---|---|---|
-| `readout` | errors, power_uw, zero_code_min, top_code_max, col_min_v, cmp_in_min_v, reset_level_v | 12 rows, 100.2 us | 36.5 s (0.36 s/us) |
-| `inl` | inl_g8_pct, inl_g1_pct | 19 rows at forced gain, 156.2 us | 57.2 s (0.37 s/us) |
-| `cds_gain` | gain8, offset_g8_mv, offset_g1_mv, offset_mismatch_input_mv | two columns, 16 us | 23.5 s (1.5 s/us) |
-| `settle` | settle_ns | 8 us at each of two temperatures | 17.8 s (1.1 s/us) |
-| `noise` | vn_in_uv and one figure per sampling event | AC and `.noise` runs | 5.5 s |
-| `ota_loop` | pm_gain8_deg, pm_gain1_deg, pm_reset_deg | AC runs | 5.9 s |
-| `threshold` | decision_mv | 7.25 us a mismatch sample | 9.2 s (1.3 s/us) |
-| `bias_startup` | start_us | 61 us and 1.1 ms | 2.0 s |
-| `sample_hold_block` | S/H gain, pedestal, INL, droop, leakage, follower headroom | 76.2 us | 4.2 s (0.06 s/us) |
-| `column_sink_block` | sink current, headroom, vcal gate resistance, recovery | 8 us and a DC sweep | 5.0 s |
-| `comparator_block` | gain-bit sequence, kickback, decision time | 40 us | 14.3 s (0.36 s/us) |
+| `readout` | errors, power_uw, zero_code_min, top_code_max, col_min_v, reset_level_v, hold_flat_uv, gate_min_v, cmp_in_min_v, fitted offsets and steps | 61.6 us to find the photocharges, then 17 rows, 140.3 us | 84.7 s |
+| `inl` | inl_g8_pct, inl_g1_pct | 19 rows at forced gain, 156.2 us | 63.8 s |
+| `cds_gain` | gain8, offset_g8_mv, offset_g1_mv | two columns, 24 us | 40.0 s |
+| `gain_offset_step` | offset_step_change_mv and the offsets at each reset level | three columns, 7.95 us then 24 us | 93.7 s |
+| `settle` | settle_ns, out_step_v, column_kick_mv | 13.6 us twice, at each of three temperatures | 83.2 s |
+| `noise` | vn_in_uv, vn_column_uv, vn_amplifier_uv, vn_column_only_uv, the largest devices | AC and `.noise` runs from 10 Hz | 7.0 s |
+| `ota_loop` | pm_gain8_deg, pm_gain1_deg, pm_reset_deg | AC runs | 6.1 s |
+| `threshold` | decision_mv | 7.25 us a mismatch sample | 13.1 s |
+| `bias_startup` | start_us, start_core_us, start_sink_us | 61 us and 1.1 ms | 3.1 s |
+| `sample_hold_block` | S/H gain, pedestal, INL, droop, leakage, follower headroom | 76.2 us | 4.0 s |
+| `column_sink_block` | sink current, headroom, vcal gate resistance, recovery | 8 us and a DC sweep | 16.1 s |
+| `comparator_block` | gain-bit sequence, kickback, decision time | 40 us | 15.9 s |
 
-CPU times are from `scripts/bench_times.sh tt` on the design as of commit 0c7e162 (one thread each,
-signoff's own start-up included). Later commits changed the bench pixel and the S/H sampling point of
-`cds_gain`, and the times were not measured again after them.
-The whole CI run, `.ci/run` on a clean clone, took 168 s of wall time and 21 CPU-minutes on 8 cores,
-most of it the 90 mismatch samples of `threshold`.
+CPU times are from `scripts/bench_times.sh tt` at commit 9d8a1c1 (one thread each, signoff's own
+start-up included; `settle` runs three temperatures at tt).
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with the run that covers each finding.
-- `doc/design_notes.rst`: departures from the plan, and each design failure met with its cause and fix.
+- `doc/design_review.rst`: the reviews of the plan and of the first cut, with the run that covers each
+  finding.
+- `doc/design_notes.rst`: departures from the plan, each design failure met with its cause and fix, and
+  the crossing runs.
