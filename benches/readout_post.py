@@ -19,6 +19,10 @@ ADC_SPAN = 0.6
 ADC_CODES = 4096
 
 CAL_STEP = 0.060
+# A calibration step outside this share of G x 0.80 x 60 mV means a broken gain path, which the
+# fit would otherwise carry into every expectation.
+SH_GAIN_NOMINAL = 0.80
+STEP_RANGE = (0.75, 1.25)
 TOLERANCE = 0.002
 DECISION_LOW = 0.055
 DECISION_HIGH = 0.072
@@ -195,6 +199,11 @@ def judge(record, previous, fit):
         return reasons
     if record["kind"] == CALIBRATION and gain != record["gain"]:
         reasons.append(f"gain {gain}, forced {record['gain']}")
+    if record["kind"] == CALIBRATION and record["named"] == CAL_STEP:
+        nominal = record["gain"] * SH_GAIN_NOMINAL * CAL_STEP
+        share = fit[record["gain"]][1] / nominal
+        if not STEP_RANGE[0] <= share <= STEP_RANGE[1]:
+            reasons.append(f"calibration step {share:.2f} of nominal")
     if record["kind"] == PIXEL:
         # round to 1 uV so that a step on a window edge is judged as inside it
         named = round(record["named"], 6)

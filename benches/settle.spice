@@ -4,6 +4,7 @@
 .include benches/pixel.spice
 .include benches/row_driver.spice
 .include benches/driven_column.spice
+.include benches/pixel_column.spice
 
 * Settling to 0.6 mV needs a node tolerance well under that.
 .option method=gear reltol=1e-4
@@ -25,10 +26,7 @@ Rg1 g1_d force_g1 1k
 Iph pd 0 pwl(0 0 10.9u 0 10.91u {105n*charge_scale} 11.09u {105n*charge_scale} 11.1u 0)
 
 * pixel, column line and the column under its row driver
-Xpixel col sel rst tx pd vpix 0 pixel
-Xline col 0 column_line
-Xcolumn col force_g8 force_g1 sel rst tx vref out_cds g8 out out_ref gain8 vdd vpix 0
-+ driven_column
+Xbench pd force_g1 force_g8 col out_cds g8 out out_ref gain8 vdd vpix 0 pixel_column
 
 .save v(col) v(out_cds)
 

@@ -232,6 +232,16 @@ class Tolerance(unittest.TestCase):
         self.assertGreaterEqual(values["errors"], 4)
         self.assertLess(values["step_g8_mv"], 0)
 
+    def test_implausible_calibration_step_fails(self):
+        print("readout_post: a calibration step outside 0.75 to 1.25 of nominal fails, both sides")
+        for gain, row in ((8, 2), (1, 4)):
+            for scale, failing in ((0.0, True), (0.7, True), (0.8, False), (1.2, False),
+                                   (1.3, True)):
+                shift = (scale - 1) * STEP[gain]
+                errors, lines = self.errors(shifts={row: shift})
+                failed = not lines[row - 1].endswith(" ok")
+                self.assertEqual(failed, failing, (gain, scale, lines[row - 1]))
+
     def test_swapped_outputs_are_caught(self):
         print("readout_post: exchanged out and out_ref fail")
         waves = column_waves(self.plan)
