@@ -5,7 +5,7 @@ The plan of the column was reviewed before design work by readers who had no par
 concrete cases through it. Each finding below has the case that failed, its severity, the fix that the
 design now carries, and the run that shows the fix holding. Rows are those of ``signoff/column.toml``
 and figures come from the schematic in the CI run of ``signoff run signoff/column.toml`` at commit
-9d8a1c1, worst over the three corners. A finding marked open has no run yet, and its part stands in the
+195b42c, worst over the three corners. A finding marked open has no run yet, and its part stands in the
 pending list (``signoff/pending``).
 
 First review
@@ -62,7 +62,7 @@ First review
      - serious
      - One transient per decision sample (one auto-zero, then a staircase with a strobe each step), and the
        averaging of calibration rows moved to the model.
-     - ``threshold`` runs one transient of 7.25 us per sample; ``make test`` in CI took 621 s on 8 cores
+     - ``threshold`` runs one transient of 7.25 us per sample; ``make test`` in CI took 584 s on 8 cores
    * - R7
      - A constant-gm bias gives about 1.4 times less current at ss_cold, so bandwidth and reset-loop phase
        margin were not both reachable.

@@ -25,7 +25,7 @@ and are listed in `signoff/pending`.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the CI run of
-`signoff run signoff/column.toml` on a clean clone at commit 9d8a1c1 (2026-12-23), read from its
+`signoff run signoff/column.toml` on a clean clone at commit 195b42c (2026-12-23), read from its
 `build/signoff/column/spec/values.csv`. The noise figure is a `.noise` estimate with sampled kT/C
 added, at 105 C, integrated from 10 Hz with the weighting of the real sampling instants, because
 ngspice has no periodic noise analysis. The stretch noise row (90 uV) is missed at every corner and
@@ -60,7 +60,7 @@ input capacitor unit left out, `tests/faults/cin_unit_missing.patch`) is caught 
 The configuration also holds rows of the project's own for the review findings (`doc/design_review.rst`).
 In the same run the least zero-input ADC code is 248 and the greatest gain-8 code 2935, the column never
 falls below 0.45 V, and the S/H maps 605 mV to at most 514 mV over a 28 to 29 mV pedestal. The CI run
-took 621 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings`) read every row
+took 584 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings`) read every row
 without error, and miss the hold flatness at one crossing and the power limit at two, as the design
 notes record. Column power at tt moves from 308 to 458 uW as the resistors go from high to low (crossing runs),
 and a `signoff sim` readout run of the same design at ff_hot read 526 uW; the power row is judged at
