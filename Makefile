@@ -3,7 +3,7 @@
 CONFIG := signoff/column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff readout pending area crossings
+.PHONY: test unit layout layout-png signoff readout pending area crossings
 
 # what CI runs
 test: unit area signoff
@@ -11,7 +11,7 @@ test: unit area signoff
 unit:
 	python3 tests/run.py
 
-signoff: pending
+signoff: pending layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -20,6 +20,17 @@ signoff: pending
 pending:
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+
+# drawn CDS amplifier cells, from the Magic script into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/cds_amp.tcl
+
+# picture of the drawn cells for the documents
+layout-png: layout
+	signoff extract signoff/cds_amp.toml ota cds_array
+	$(PYTHON_EXE) scripts/layout_png.py doc/cds_amp_layout.png build/extracted/ota.gds build/extracted/cds_array.gds
 
 # whole-column readout at the typical corner
 readout:

@@ -1,5 +1,7 @@
 * alder-column column
 
+.include analog/cds_amp.spice
+
 .subckt column col vcal phi_cal phi_cal_b phi_bs phi_s phi_s_b phi_r phi_az phi_g clk force_g1
 + force_g8 phi_sh phi_shd vref vthr vhr vsh vped out_cds g8 out out_ref gain8 vdd vss vpix
 

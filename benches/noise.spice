@@ -1,6 +1,5 @@
 * gain-8 read noise by sampling event
 
-.include analog/cds_amp.spice
 .include benches/pixel.spice
 
 * Each sampling event is a static circuit with its phases held at DC, set by alterparam
@@ -106,6 +105,15 @@ Rpilot_sink vbc xsink.cgate 1g
 Rpilot_sel xpixel.sf col 1g
 Rpilot_bias xbias.drop 0 1g
 
+* Column switch replica. The drawn switch is extracted as numbered fingers, so its gds is read
+* from a bench copy with its gate level, its source on a noiseless copy of the column and no
+* drain-source voltage. The copy touches no node of the column.
+Ecol_copy tg_source 0 col 0 1
+Vtg_gate tg_gate 0 {vpix}
+Vtg_drain tg_drain tg_source 0
+Xtgreplica tg_drain tg_gate tg_source 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8
++ pd=40.58 ps=40.58
+
 * The probes below only read node voltages and add no noise.
 
 * charge frozen on the summing node when phi_r opens, per Cin
@@ -180,7 +188,7 @@ alterparam az_on=1
 alterparam gate_on=0
 reset
 op
-print @m.xarray.xsn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_reset_op.txt
+print @m.xtgreplica.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_reset_op.txt
 noise v(q_reset) vref dec 20 10 10g 1
 print onoise_total > noise_reset_total.txt
 setplot previous
@@ -190,7 +198,7 @@ write noise_reset.raw
 alterparam reset_on=0
 reset
 op
-print @m.xarray.xsn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_park_op.txt
+print @m.xtgreplica.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_park_op.txt
 noise v(q_park) vref dec 20 10 10g 1
 print onoise_total > noise_park_total.txt
 setplot previous
@@ -202,7 +210,7 @@ alterparam gate_on=1
 alterparam track_on=1
 reset
 op
-print @m.xarray.xsn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_transfer_op.txt
+print @m.xtgreplica.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_transfer_op.txt
 noise v(q_hold) vref dec 20 10 10g 1
 print onoise_total > noise_transfer_total.txt
 setplot previous
@@ -213,7 +221,7 @@ write noise_transfer.raw
 alterparam track_on=0
 reset
 op
-print @m.xarray.xsn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_hold_op.txt
+print @m.xtgreplica.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5[gds] > noise_hold_op.txt
 noise v(out_ref,out) vref dec 20 10 10g 1
 print onoise_total > noise_hold_total.txt
 setplot previous

@@ -39,12 +39,18 @@ STEPS_PER_PERIOD = 20
 # bands of the printed breakdown
 BANDS = (10.0, 1e3, 10e3, 100e3, 1e6, 10e6)
 
-# fully-on nfet_g5v0d10v5 switches and the pilot resistor across each
+# Fully-on nfet_g5v0d10v5 switches: the pilot resistor across each, the devices that make the
+# switch (a pattern, since the drawn column switch is extracted as numbered fingers), and the
+# device whose gds stands for them. The column switch's gds comes from a bench replica at its bias.
 SWITCHES = {
-    "rpilot_tg": "m.xarray.xsn.msky130_fd_pr__nfet_g5v0d10v5",
-    "rpilot_sink": "m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5",
-    "rpilot_sel": "m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5",
-    "rpilot_bias": "m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5",
+    "rpilot_tg": (r"m\.xarray\.[^.]+\.msky130_fd_pr__nfet_g5v0d10v5",
+                  "m.xtgreplica.msky130_fd_pr__nfet_g5v0d10v5"),
+    "rpilot_sink": (r"m\.xsink\.xmgs\.msky130_fd_pr__nfet_g5v0d10v5",
+                    "m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5"),
+    "rpilot_sel": (r"m\.xpixel\.xmsel\.msky130_fd_pr__nfet_g5v0d10v5",
+                   "m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5"),
+    "rpilot_bias": (r"m\.xbias\.xmct\.msky130_fd_pr__nfet_g5v0d10v5",
+                    "m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5"),
 }
 
 HOLD_SWITCH = "m.xsh.xmgate.msky130_fd_pr__nfet_01v8"
@@ -166,14 +172,21 @@ def device_spectra(vectors, path):
 
 def correct_switches(devices, generators, gds, path):
     """Replace each switch's channel noise by 4kT gds through its pilot's transfer."""
-    for pilot, device in SWITCHES.items():
-        if pilot not in devices or device not in devices or "id" not in generators.get(device, {}):
-            raise BenchError(f"{path}: no spectrum for {pilot} or {device}")
-        key = f"@{device}[gds]"
+    for pilot, (pattern, reference) in SWITCHES.items():
+        fingers = sorted(name for name in devices if re.fullmatch(pattern, name))
+        if pilot not in devices or not fingers:
+            raise BenchError(f"{path}: no spectrum for {pilot} or {pattern}")
+        if any("id" not in generators.get(finger, {}) for finger in fingers):
+            raise BenchError(f"{path}: no channel noise for {pattern}")
+        key = f"@{reference}[gds]"
         if key not in gds or gds[key] <= 0:
-            raise BenchError(f"{path}: no gds for {device}")
+            raise BenchError(f"{path}: no gds for {reference}")
+
+        # Book the whole channel on the first finger, and take every finger's own out.
         channel = devices[pilot] * PILOT_OHMS * gds[key]
-        devices[device] = devices[device] + channel - generators[device]["id"]
+        for finger in fingers:
+            devices[finger] = devices[finger] - generators[finger]["id"]
+        devices[fingers[0]] = devices[fingers[0]] + channel
         devices[pilot] = np.zeros_like(devices[pilot])
     return devices
 

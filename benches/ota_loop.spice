@@ -2,9 +2,6 @@
 
 .include benches/pixel.spice
 
-* Include the amplifier file for cds_array, which is wrapped here around a separate OTA.
-.include analog/cds_amp.spice
-
 .param inject = 0
 
 * One configuration with its phases held. The loop is broken at the OTA output by a

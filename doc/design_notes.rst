@@ -60,6 +60,20 @@ Bias currents
    Every block takes a 5 uA reference current that the bias block sources into a diode-connected nfet of
    the block's own, and scales it there.
 
+Capacitor array plan
+   The 16 units sit in a 4 x 4 core inside a ring of 20 dummy units whose plates are both on vss. The
+   two main diagonals of a 4 x 4 core take all four centre cells, which would leave none for C, so Cin
+   takes the eight cells of one colour of the checkerboard, every one of them on a diagonal, and its
+   centroid is the array's centre. C takes the centre cell in core row 1, column 2, and 7C the other seven
+   cells. Every unit has the same via stack beside its contact strip, the same three bottom-plate buses
+   under it and the same summing-node strap over it.
+
+OTA resistors on the per-width poly models
+   The OTA's cascode-bias and nulling resistors used the generic ``res_high_po`` model, which the
+   extraction replaces by the per-width devices that the layout draws. XRC read 69.0 kOhm on the generic
+   model and 80.4 kOhm as drawn (70 um in four segments, tt), which raised the cascode bias by 16%. Both
+   resistors now name the per-width models, and XRC is 60 um in four 15 um segments.
+
 Failures and fixes
 ------------------
 
@@ -233,6 +247,34 @@ Sink current stepped by the gate sample
    the sink current differs by about 1.8% between the sample window and the rest of the row. It is the
    same in every row and outside both CDS samples. The block bench and the start-up bench read the sink
    current outside the window.
+
+Gain 8 at 7.63 on the drawn array
+   The first extracted array read a gain-8 gain of 7.633 at tt (``signoff sim`` of ``cds_gain``, OTA and
+   array extracted). At gain 8 the 7C plates are shorted onto the summing node, so any coupling from p7
+   to out acts as feedback capacitance and any coupling from p7 to top as input capacitance. The three
+   bottom-plate buses ran bare on m1, 2 um apart under every core row, and gave 12.9 fF from p7 to out and
+   31 fF from p7 to top. The buses are now 3 um apart with vss guards between them, and the out bus runs
+   under a vss strip on m2. That leaves 2.1 fF from p7 to out and 21.8 fF from p7 to top, and the gain
+   reads 7.968 at tt, 7.971 at ss_cold and 7.963 at ff_hot in the same runs. An m2 sheet over all three
+   buses did as well for the gain, but it tripled the ground capacitance of p7, which sits on the summing
+   node at gain 8.
+
+Noise bench lost the column switch
+   The extraction renumbers the array's devices and returns the column switch's nfet as four fingers, so
+   the noise bench could no longer print that switch's gds by name, which it needs to replace the kit's
+   negative channel noise of a fully-on g5v0d10v5 device. The bench now reads gds from a replica of the
+   switch at the same gate, source and body voltages with no drain-source voltage, driven from a noiseless
+   copy of the column. ``benches/noise_post.py`` takes the channel noise off every finger that matches the
+   switch and books 4kT gds through the pilot resistor once.
+
+Extracted MIM units read high
+   The extracted array carries about 9.8 fF between each unit's top plate and its bottom-plate net on top
+   of the MIM device, and the OTA's 1 pF Miller capacitor carries 44 fF more. Both match the kit's m4 to
+   m3 overlap capacitance in Magic's extraction rules (84.03 aF/um2) over the top plate, which Magic
+   counts although the capacitor's own top electrode lies between the two metals. It is 4.4% of every
+   unit alike, so the ratios hold. It makes the extracted OTA slightly slower than drawn,
+   and it is left in the extracted netlist that signs off. Settling at ss_cold moved from 561 and 681 ns
+   on the schematic to 630 and 735 ns with the OTA and array extracted.
 
 Column capacitor area
    The first cut carried 7,940 um2 of capacitors a column, half of it the 8 pF sink-gate filter. The held

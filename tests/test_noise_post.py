@@ -153,6 +153,15 @@ def write_values(path, values):
             handle.write(f"{name} = {float(value)!r}\n")
 
 
+# one device per switch, named as the schematic or the extraction names it
+SWITCH_DEVICES = {
+    "rpilot_tg": "m.xarray.x10.msky130_fd_pr__nfet_g5v0d10v5",
+    "rpilot_sink": "m.xsink.xmgs.msky130_fd_pr__nfet_g5v0d10v5",
+    "rpilot_sel": "m.xpixel.xmsel.msky130_fd_pr__nfet_g5v0d10v5",
+    "rpilot_bias": "m.xbias.xmct.msky130_fd_pr__nfet_g5v0d10v5",
+}
+
+
 def vector_name(device):
     return f"onoise.{device}" if device.startswith("m.") else f"onoise_{device}"
 
@@ -168,7 +177,7 @@ def write_run(folder, run, spectra, frequency=FREQUENCY):
         vectors[vector_name(device) + separator + generator] = spectrum
 
     # switches and pilots
-    for pilot, switch in noise_post.SWITCHES.items():
+    for pilot, switch in SWITCH_DEVICES.items():
         vectors[vector_name(switch)] = np.full_like(frequency, 2e-22)
         vectors[vector_name(switch) + ".id"] = np.full_like(frequency, -1e-22)
         vectors[vector_name(switch) + ".1overf"] = np.full_like(frequency, 3e-22)
@@ -181,7 +190,7 @@ def write_run(folder, run, spectra, frequency=FREQUENCY):
     write_raw(os.path.join(folder, f"noise_{run}.raw"), vectors)
     total = power_law_integral(frequency, vectors["onoise_spectrum"])
     write_values(os.path.join(folder, f"noise_{run}_total.txt"), {"onoise_total": total})
-    gds = {f"@{switch}[gds]": 1e-3 for switch in noise_post.SWITCHES.values()}
+    gds = {f"@{reference}[gds]": 1e-3 for _, reference in noise_post.SWITCHES.values()}
     write_values(os.path.join(folder, f"noise_{run}_op.txt"), gds)
 
 
@@ -344,23 +353,50 @@ class Switches(unittest.TestCase):
         devices = {}
         generators = {}
         gds = {}
-        for index, (pilot, switch) in enumerate(noise_post.SWITCHES.items()):
+        for index, (pilot, switch) in enumerate(SWITCH_DEVICES.items()):
             devices[switch] = np.full(3, 5e-20 - 2e-20)
             generators[switch] = {"id": np.full(3, -2e-20), "1overf": np.full(3, 5e-20)}
             devices[pilot] = np.full(3, (index + 1) * 1e-26)
-            gds[f"@{switch}[gds]"] = 2e-3
+            gds[f"@{noise_post.SWITCHES[pilot][1]}[gds]"] = 2e-3
         noise_post.correct_switches(devices, generators, gds, "synthetic")
-        for index, (pilot, switch) in enumerate(noise_post.SWITCHES.items()):
+        for index, (pilot, switch) in enumerate(SWITCH_DEVICES.items()):
             expected = 5e-20 + (index + 1) * 1e-26 * 1e9 * 2e-3
             np.testing.assert_allclose(devices[switch], expected, rtol=1e-12)
             np.testing.assert_array_equal(devices[pilot], 0.0)
 
+    def test_fingers_of_one_switch(self):
+        print("noise_post: every finger of an extracted switch loses its channel, added once")
+        fingers = ["m.xarray.x17.msky130_fd_pr__nfet_g5v0d10v5",
+                   "m.xarray.x4.msky130_fd_pr__nfet_g5v0d10v5"]
+        devices = {"rpilot_tg": np.full(3, 1e-26)}
+        generators = {}
+        for finger, channel in zip(fingers, (-1e-20, -3e-20)):
+            devices[finger] = np.full(3, 4e-20 + channel)
+            generators[finger] = {"id": np.full(3, channel), "1overf": np.full(3, 4e-20)}
+        for pilot, switch in SWITCH_DEVICES.items():
+            if pilot != "rpilot_tg":
+                devices[switch] = np.ones(3)
+                generators[switch] = {"id": np.zeros(3)}
+                devices[pilot] = np.zeros(3)
+        gds = {f"@{reference}[gds]": 2e-3 for _, reference in noise_post.SWITCHES.values()}
+        noise_post.correct_switches(devices, generators, gds, "synthetic")
+        total = sum(devices[finger] for finger in fingers)
+        np.testing.assert_allclose(total, 8e-20 + 1e-26 * 1e9 * 2e-3, rtol=1e-12)
+        np.testing.assert_allclose(devices[fingers[1]], 4e-20, rtol=1e-12)
+
     def test_missing_gds(self):
         print("noise_post: a switch without gds gives no figure")
-        pilot, switch = next(iter(noise_post.SWITCHES.items()))
+        pilot, switch = next(iter(SWITCH_DEVICES.items()))
         devices = {switch: np.ones(3), pilot: np.ones(3)}
         with self.assertRaises(noise_post.BenchError):
             noise_post.correct_switches(devices, {switch: {"id": np.ones(3)}}, {}, "synthetic")
+
+    def test_missing_switch(self):
+        print("noise_post: a run without the column switch's devices gives no figure")
+        devices = {"rpilot_tg": np.ones(3), "m.xarray.x3.msky130_fd_pr__nfet_01v8": np.ones(3)}
+        gds = {f"@{reference}[gds]": 2e-3 for _, reference in noise_post.SWITCHES.values()}
+        with self.assertRaises(noise_post.BenchError):
+            noise_post.correct_switches(devices, {}, gds, "synthetic")
 
 
 class SyntheticBench(unittest.TestCase):

@@ -18,9 +18,10 @@ transferred. Figures are referred to the column line, where full scale is 0.6 V.
  bias (beta multiplier, start-up) --> sink gate sample, OTA, preamplifier, S/H followers
 ```
 
-The whole circuit is hand-written SPICE on the PDK's devices, one block a file in `analog/`. The
-calibration engine, the real-number model, the drawn CDS amplifier and the datasheet are not built yet
-and are listed in `signoff/pending`.
+The whole circuit is hand-written SPICE on the PDK's devices, one block a file in `analog/`. The CDS
+amplifier's two cells, the OTA and the capacitor array with its switches, are also drawn in Magic by
+`layout/cds_amp.tcl`, and every bench that uses them simulates their extracted layout. The calibration
+engine, the real-number model and the datasheet are not built yet and are listed in `signoff/pending`.
 
 ## Results
 
@@ -69,7 +70,9 @@ tt only.
 ## Required tools
 
 The project is signed off by `signoff`, which must be installed (it is on the design machines, with
-ngspice 45 and the sky130A PDK under `$PDK_ROOT`). The measurement scripts need Python 3 with NumPy.
+ngspice 45 and the sky130A PDK under `$PDK_ROOT`). Magic 8.3 draws the layout, with the PDK's
+`sky130A.magicrc`. The measurement scripts need Python 3 with NumPy, and the layout picture needs
+KLayout's Python module (`$PYTHON_EXE`).
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
@@ -77,7 +80,9 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 
 | command | what it does |
 |---|---|
-| `make test` | what CI runs: the measurement unit tests, the capacitor area, then `signoff run` on every configuration in `signoff/` |
+| `make test` | what CI runs: the measurement unit tests, the capacitor area, the layout, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the CDS amplifier's cells from `layout/cds_amp.tcl` into `build/layout` |
+| `make layout-png` | extracts the drawn cells and redraws `doc/cds_amp_layout.png` (`scripts/layout_png.py`, KLayout's Python module) |
 | `make readout` | the whole-column readout at the typical corner, printing every row and figure |
 | `make area` | capacitor area of the column's netlists, per block (`scripts/cap_area.py`) |
 | `make crossings` | each block's shortest bench at six crossing corners, outside CI, summarised in `build/crossings/summary.txt` |
@@ -88,8 +93,9 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 | block | file | ports |
 |---|---|---|
 | column sink | `analog/column_sink.spice` | col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix vss |
-| OTA | `analog/ota.spice` | inp inn out ib vdd vss |
-| CDS amplifier | `analog/cds_amp.spice` | col vref phi_s phi_s_b phi_r phi_az phi_g g8 out ib vdd vss vpix |
+| OTA (drawn) | `analog/ota.spice` | inp inn out ib vdd vss |
+| CDS capacitor array and switches (drawn) | `analog/cds_array.spice` | col sum out phi_s phi_s_b phi_r phi_az phi_g g8 vdd vss vpix |
+| CDS amplifier | `analog/cds_amp.spice` | the OTA and the array joined, included by the column: col vref phi_s phi_s_b phi_r phi_az phi_g g8 out ib vdd vss vpix |
 | comparator | `analog/comparator.spice` | col vref vthr phi_az clk force_g1 force_g8 g8 ib vdd vss |
 | sample and hold | `analog/sample_hold.spice` | in vhr vsh vped phi_sh phi_shd g8 out out_ref gain8 ib vdd vss |
 | bias | `analog/bias.spice` | vbn vbc ib_ota ib_cmp ib_sh vdd vss |
