@@ -272,9 +272,10 @@ Extracted MIM units read high
    of the MIM device, and the OTA's 1 pF Miller capacitor carries 44 fF more. Both match the kit's m4 to
    m3 overlap capacitance in Magic's extraction rules (84.03 aF/um2) over the top plate, which Magic
    counts although the capacitor's own top electrode lies between the two metals. It is 4.4% of every
-   unit alike, so the ratios hold. It makes the extracted OTA slightly slower than drawn,
-   and it is left in the extracted netlist that signs off. Settling at ss_cold moved from 561 and 681 ns
-   on the schematic to 630 and 735 ns with the OTA and array extracted.
+   unit alike, so the ratios hold. It slows the extracted OTA a little, and it is left in the extracted
+   netlist that signs off. With it and the wiring on the summing node and p7, settling at ss_cold moved
+   from 561 and 681 ns on the schematic to 610 and 727 ns with the OTA and array extracted (CI run of
+   ``signoff/cds_amp.toml``).
 
 Column capacitor area
    The first cut carried 7,940 um2 of capacitors a column, half of it the 8 pF sink-gate filter. The held

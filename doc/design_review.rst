@@ -4,8 +4,9 @@ Design review
 The plan of the column was reviewed before design work by readers who had no part in it and who worked
 concrete cases through it. Each finding below has the case that failed, its severity, the fix that the
 design now carries, and the run that shows the fix holding. Rows are those of ``signoff/column.toml``
-and figures come from the schematic in the CI run of ``signoff run signoff/column.toml`` at commit
-195b42c, worst over the three corners. A finding marked open has no run yet, and its part stands in the
+and figures come from the CI run of ``signoff run signoff/column.toml`` at commit @COMMIT@, worst
+over the three corners, with the OTA and the capacitor array simulated from their extracted layout and
+the other blocks from their schematics. A finding marked open has no run yet, and its part stands in the
 pending list (``signoff/pending``).
 
 First review
@@ -26,7 +27,7 @@ First review
      - serious
      - The follower gate is held at vsh while the far plate of C_H tracks out_cds. The vsh switch opens
        first and the far plate then moves to vref, so the sample is inverted and the follower always conducts.
-     - rows ``inl_gain8`` and ``inl_gain1`` (0.036% worst); rows ``sh_follower_headroom`` and
+     - rows ``inl_gain8`` and ``inl_gain1`` (0.046% worst); rows ``sh_follower_headroom`` and
        ``sh_follower_headroom_hold`` (900 and 760 mV least)
    * - R2
      - Parking 7C on vref after a reset across the OTA multiplies the OTA offset by 8 at gain 8 (40 mV for a
@@ -34,7 +35,7 @@ First review
      - serious
      - 7C is shorted onto the summing node when it leaves the feedback, so no charge moves and the output
        offset is the OTA offset at both gains.
-     - ``cds_gain`` prints the output offset at both gains (10.8 and 1.5 mV at tt); ``noise`` weights
+     - ``cds_gain`` prints the output offset at both gains (8.6 and 1.3 mV at tt); ``noise`` weights
        each sampling event
    * - R3
      - Zero signal sat at the bottom of the ADC window, and V_SG moved the window by 0.47 V over corners, so a
@@ -42,7 +43,7 @@ First review
      - serious
      - A replica follower on vped is converted against the main one, which cancels V_SG and adds a
        pedestal. The threshold is centred at 63.0 mV.
-     - rows ``adc_window_zero`` and ``adc_window_top`` (codes 248 and 2935)
+     - rows ``adc_window_zero`` and ``adc_window_top`` (codes 235 and 2907)
    * - R4
      - Samples reach the calibration engine one row late, so an unlabelled pass averaged one zero row into
        the 60 mV rows (gain coefficient 14% high).
@@ -62,14 +63,14 @@ First review
      - serious
      - One transient per decision sample (one auto-zero, then a staircase with a strobe each step), and the
        averaging of calibration rows moved to the model.
-     - ``threshold`` runs one transient of 7.25 us per sample; ``make test`` in CI took 584 s on 8 cores
+     - ``threshold`` runs one transient of 7.25 us per sample; ``make test`` in CI took @SECONDS@ s on 8 cores
    * - R7
      - A constant-gm bias gives about 1.4 times less current at ss_cold, so bandwidth and reset-loop phase
        margin were not both reachable.
      - serious
      - OTA at 130 uA, bias cut to 15 uA, a nulling resistor near 1/gm2, and a reset-loop bench that keeps
        the column line, phi_s and the pixel follower in the loop.
-     - rows ``pm_reset`` (59.3 deg) and ``settling`` (681 ns at ss_cold)
+     - rows ``pm_reset`` (56.6 deg) and ``settling`` (727 ns at ss_cold)
    * - R8
      - RST at vpix + 1.2 V gave a soft reset and a column reset level down to 1.19 V at ss_cold.
      - minor
@@ -79,7 +80,7 @@ First review
      - The noise total left out the sampled charge of the reset and phi_s switches.
      - minor
      - The budget is built per sampling event.
-     - row ``noise`` prints the column, amplifier and S/H groups beside the total (117.4 uV worst)
+     - row ``noise`` prints the column, amplifier and S/H groups beside the total (117.8 uV worst)
    * - R10
      - An nfet_01v8_lvt hold switch leaks 70 to 165 pA at ff_hot, a droop of 0.5 to 1 mV.
      - minor
@@ -127,7 +128,7 @@ Second review
        opens and before phi_s opens, in every row. At phi_g it returns to out_cds only for gain 1. The phi_s
        injection then refers to the input as q/(8C) at both gains.
      - row ``gain_offset_step``, the change of the gain-8 offset over 8 less the gain-1 offset over the
-       reset range (under 0.1 uV); at one level the difference is -0.12 to -0.25 mV
+       reset range (under 5 uV); at one level the difference is -0.12 to -0.27 mV
    * - S2
      - The level plan lets out_ref - out run from -5 to 635 mV against an ADC range of 0 to 600 mV, so a
        full-scale gain-1 pixel and a dark gain-8 pixel with a negative offset both clip.
@@ -170,14 +171,14 @@ mismatch seeds on the whole readout and a cold power-up.
      - Every event is integrated from 10 Hz with the weighting of its sampling instants, device by device.
        The sink gate is sampled once a row, so the bias block's noise cancels, and the sink is degenerated
        by 0.3 V.
-     - row ``noise`` (107.7 / 98.8 / 117.4 uV at tt / ss_cold / ff_hot); the weighting's known-answer tests in ``tests/test_noise_post.py``
+     - row ``noise`` (108.2 / 99.3 / 117.8 uV at tt / ss_cold / ff_hot); the weighting's known-answer tests in ``tests/test_noise_post.py``
    * - T2
      - Settling was measured from a stiff 5 kOhm source. With the bench pixel on the column the gain-8
        step settled in 1.09 to 1.19 us at ss_cold, and the bench pixel's floating diffusion drooped.
      - serious
      - ``settle`` drives the column from the bench pixel. The bench pixel's floating diffusion has 0.2 pF
        and its transfer gate no source junction. The sink carries 15 uA and the capacitor units are 205 fF.
-     - rows ``settling`` (561 and 681 ns at ss_cold, -40 and 105 C) and ``settling_every_corner``; dark rows of ``readout``
+     - rows ``settling`` (610 and 727 ns at ss_cold, -40 and 105 C) and ``settling_every_corner``; dark rows of ``readout``
    * - T3
      - The next row's reset kicked vref, which held C_H's far plate, so the held output moved by up to
        0.67 mV inside the read window.
@@ -220,10 +221,10 @@ mismatch seeds on the whole readout and a cold power-up.
      - gain_offset_step was read at one reset level, so it could not see an offset that depends on it.
      - minor
      - The new ``gain_offset_step`` bench reads its change over reset levels of 1.45, 1.675 and 1.9 V.
-     - row ``gain_offset_step`` (under 0.1 uV)
+     - row ``gain_offset_step`` (under 5 uV)
    * - T10
      - Column power follows the bias resistor (295 to 438 uW at tt as the resistors move).
      - minor
      - Reported, because the limit is at the typical corner.
-     - row ``power`` (367 uW at tt); the crossing runs give 308 and 458 uW at tt with high and low
+     - row ``power`` (364 uW at tt); the crossing runs give 308 and 458 uW at tt with high and low
        resistors. The datasheet is not written yet.

@@ -25,47 +25,66 @@ engine, the real-number model and the datasheet are not built yet and are listed
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the CI run of
-`signoff run signoff/column.toml` on a clean clone at commit 195b42c (2026-12-23), read from its
-`build/signoff/column/spec/values.csv`. The noise figure is a `.noise` estimate with sampled kT/C
-added, at 105 C, integrated from 10 Hz with the weighting of the real sampling instants, because
-ngspice has no periodic noise analysis. The stretch noise row (90 uV) is missed at every corner and
-gates nothing.
+Every figure below comes from the CI run of `make test` on a clean clone at commit @COMMIT@
+(2026-12-23), read from `build/signoff/column/spec/values.csv` and, for the drawn cells,
+`build/signoff/cds_amp/spec/values.csv`. The view column says what was simulated. "Extracted" means
+that the OTA and the capacitor array with its switches were simulated from their extracted layout (C
+only, Magic), with the bias, sink, comparator and S/H on their schematics. Signoff's own column table
+labels those rows "schematic" because the bench still holds schematic blocks, while the `cds_amp` table
+labels its two rows "layout". The noise figure is a `.noise` estimate with sampled kT/C added, at
+105 C, integrated from 10 Hz with the weighting of the real sampling instants, because ngspice has no
+periodic noise analysis. The stretch noise row (90 uV) is missed at every corner and gates nothing.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| whole-column reads in error (`readout`) | 0 | 0 | 0 | 0 |
-| the same, each of six mismatch samples (`readout_mismatch`) | 0 | 0 | 0 | 0 |
-| column power, both supplies | 400 uW at tt | 367 uW | | |
-| gain-8 closed-loop gain before correction | 7.84 to 8.16 | 7.9985 | 7.9985 | 7.9960 |
-| the same, ten mismatch samples a corner (`gain8_mismatch`) | 7.84 to 8.16 | 7.990 to 8.001 over all 30 | | |
-| INL, column line to S/H output, gain 8 | 0.15% | 0.036% | 0.020% | 0.015% |
-| INL, column line to S/H output, gain 1 | 0.15% | 0.005% | 0.011% | 0.005% |
-| gain-8 settling of a 0.6 V step to 0.1%, bench pixel on the column | 1000 ns at ss_cold | | 561 ns (-40 C), 681 ns (105 C) | |
-| the same at each corner's own temperature (`settling_every_corner`) | 1000 ns | 506 ns | 561 ns | 470 ns |
-| gain-8 noise, input referred, 105 C | 150 uV (stretch 90 uV) | 107.7 uV | 98.8 uV | 117.4 uV |
-| OTA phase margin, gain-8 transfer | 45 deg | 102 | 105 | 100 |
-| OTA phase margin, gain-1 transfer | 45 deg | 65 | 69 | 62 |
-| OTA phase margin, reset loop | 45 deg | 61.4 | 59.3 | 60.8 |
-| gain decision, mean +/- 3 sigma of 30 mismatch samples | 55 to 72 mV | 60.3 to 65.7 mV | 60.2 to 65.7 mV | 60.1 to 65.9 mV |
-| start-up of bias core and sink, worse of 1 us and 1 ms ramps | 20 us | 6.9 us | 6.9 us | 6.9 us |
-| held output flat over the read window (`hold_flat`) | 73 uV | 31 uV | 37 uV | 45 uV |
-| least held gate in overrange (`held_gate_floor`) | -0.1 V | -0.029 V | -0.054 V | 0.058 V |
-| least comparator input in overrange (`comparator_input_floor`) | -0.1 V | 0.49 V | 0.56 V | 0.39 V |
-| gain-8 offset over 8 less gain-1 offset, change over reset 1.45 to 1.9 V | -0.5 to 0.5 mV | -0.04 uV | -0.08 uV | -0.06 uV |
+| row | limit | view | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| whole-column reads in error (`readout`) | 0 | extracted | 0 | 0 | 0 |
+| the same, each of six mismatch samples (`readout_mismatch`) | 0 | extracted | 0 | 0 | 0 |
+| column power, both supplies | 400 uW at tt | extracted | 364 uW | | |
+| gain-8 closed-loop gain before correction | 7.84 to 8.16 | extracted | 7.9676 | 7.9709 | 7.9629 |
+| the same, ten mismatch samples a corner (`gain8_mismatch`) | 7.84 to 8.16 | extracted | 7.961 to 7.978 over all 30 | | |
+| INL, column line to S/H output, gain 8 | 0.15% | extracted | 0.020% | 0.046% | 0.011% |
+| INL, column line to S/H output, gain 1 | 0.15% | extracted | 0.005% | 0.010% | 0.008% |
+| gain-8 settling of a 0.6 V step to 0.1%, bench pixel on the column | 1000 ns at ss_cold | extracted | | 610 ns (-40 C), 727 ns (105 C) | |
+| the same at each corner's own temperature (`settling_every_corner`) | 1000 ns | extracted | 544 ns | 610 ns | 503 ns |
+| gain-8 noise, input referred, 105 C | 150 uV (stretch 90 uV) | extracted | 108.2 uV | 99.3 uV | 117.8 uV |
+| OTA phase margin, gain-8 transfer | 45 deg | extracted | 102 | 105 | 100 |
+| OTA phase margin, gain-1 transfer | 45 deg | extracted | 64 | 67 | 61 |
+| OTA phase margin, reset loop | 45 deg | extracted | 58.7 | 56.6 | 57.9 |
+| gain decision, mean +/- 3 sigma of 30 mismatch samples | 55 to 72 mV | schematic | 60.3 to 65.7 mV | 60.2 to 65.7 mV | 60.1 to 65.9 mV |
+| start-up of bias core and sink, worse of 1 us and 1 ms ramps | 20 us | schematic | 6.9 us | 6.9 us | 6.9 us |
+| held output flat over the read window (`hold_flat`) | 73 uV | extracted | 31 uV | 37 uV | 45 uV |
+| least held gate in overrange (`held_gate_floor`) | -0.1 V | extracted | -0.029 V | -0.054 V | 0.059 V |
+| least comparator input in overrange (`comparator_input_floor`) | -0.1 V | extracted | 0.49 V | 0.56 V | 0.39 V |
+| gain-8 offset over 8 less gain-1 offset, change over reset 1.45 to 1.9 V | -0.5 to 0.5 mV | extracted | -4.6 uV | -4.7 uV | -4.8 uV |
 
-The model, calibration and logic rows are not measured yet and stand in `signoff/pending`, with the
-drawn CDS amplifier on which the gain and settling rows must finally be shown. The planted fault (one
-input capacitor unit left out, `tests/faults/cin_unit_missing.patch`) is caught by the `gain8` row.
+The drawn cells pass DRC (Magic and the PDK's KLayout deck) and LVS in `signoff run
+signoff/cds_amp.toml`, which also holds the gain-8 gain (7.9676, 7.9709 and 7.9629 V/V) and the
+settling (610 and 727 ns at ss_cold) as rows of its own, labelled as simulated on the layout.
+
+| cell | area | wiring capacitance (extracted) |
+|---|---|---|
+| `ota` | 2,165 um2 (51.3 x 42.2 um) | 227 fF |
+| `cds_array` | 9,085 um2 | 661 fF |
+
+![Drawn cells: the OTA on the left, the capacitor array with its switches on the right](doc/cds_amp_layout.png)
+
+The picture comes from `make layout-png`. The wiring capacitance includes about 9.8 fF a capacitor unit
+and 44 fF on the OTA's Miller capacitor that Magic counts between the top-plate metal and the bottom
+plate, as `doc/design_notes.rst` explains.
+
+The model, calibration and logic rows are not measured yet and stand in `signoff/pending`. Two planted
+faults are caught: the S/H attenuation capacitor left out (`tests/faults/sh_attenuator_missing.patch`) by
+the `sh_full_scale` row, and one input capacitor unit of the array plan named as a 7C unit
+(`tests/faults/cin_unit_on_p7.patch`) by LVS.
 
 The configuration also holds rows of the project's own for the review findings (`doc/design_review.rst`).
-In the same run the least zero-input ADC code is 248 and the greatest gain-8 code 2935, the column never
+In the same run the least zero-input ADC code is 235 and the greatest gain-8 code 2907, the column never
 falls below 0.45 V, and the S/H maps 605 mV to at most 514 mV over a 28 to 29 mV pedestal. The CI run
-took 584 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings`) read every row
-without error, and miss the hold flatness at one crossing and the power limit at two, as the design
-notes record. Column power at tt moves from 308 to 458 uW as the resistors go from high to low (crossing runs),
-and a `signoff sim` readout run of the same design at ff_hot read 526 uW; the power row is judged at
-tt only.
+took @SECONDS@ s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings`, on the
+schematic at commit 9d8a1c1, before the amplifier was drawn) read every row without error, and miss the
+hold flatness at one crossing and the power limit at two, as the design notes record. Column power at tt
+moved from 308 to 458 uW as the resistors went from high to low in those runs, and a `signoff sim`
+readout run of the drawn design at ff_hot read 525 uW; the power row is judged at tt only.
 
 ## Required tools
 
