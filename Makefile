@@ -33,7 +33,7 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py doc/cds_amp_layout.png build/extracted/ota.gds build/extracted/cds_array.gds
 
 # whole-column readout at the typical corner
-readout:
+readout: layout
 	signoff sim $(CONFIG) readout --corner tt
 
 # capacitor area of the column's netlists
@@ -41,5 +41,5 @@ area:
 	python3 scripts/cap_area.py
 
 # each block's shortest bench at the crossing corners, outside CI
-crossings:
+crossings: layout
 	python3 crossings/run.py

@@ -4,7 +4,7 @@ Design review
 The plan of the column was reviewed before design work by readers who had no part in it and who worked
 concrete cases through it. Each finding below has the case that failed, its severity, the fix that the
 design now carries, and the run that shows the fix holding. Rows are those of ``signoff/column.toml``
-and figures come from the CI run of ``signoff run signoff/column.toml`` at commit @COMMIT@, worst
+and figures come from the CI run of ``signoff run signoff/column.toml`` at commit d45dc7c, worst
 over the three corners, with the OTA and the capacitor array simulated from their extracted layout and
 the other blocks from their schematics. A finding marked open has no run yet, and its part stands in the
 pending list (``signoff/pending``).
@@ -63,7 +63,7 @@ First review
      - serious
      - One transient per decision sample (one auto-zero, then a staircase with a strobe each step), and the
        averaging of calibration rows moved to the model.
-     - ``threshold`` runs one transient of 7.25 us per sample; ``make test`` in CI took @SECONDS@ s on 8 cores
+     - ``threshold`` runs one transient of 7.25 us per sample; ``make test`` in CI took 871 s on 8 cores
    * - R7
      - A constant-gm bias gives about 1.4 times less current at ss_cold, so bandwidth and reset-loop phase
        margin were not both reachable.

@@ -25,7 +25,7 @@ engine, the real-number model and the datasheet are not built yet and are listed
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on a clean clone at commit @COMMIT@
+Every figure below comes from the CI run of `make test` on a clean clone at commit d45dc7c
 (2026-12-23), read from `build/signoff/column/spec/values.csv` and, for the drawn cells,
 `build/signoff/cds_amp/spec/values.csv`. The view column says what was simulated. "Extracted" means
 that the OTA and the capacitor array with its switches were simulated from their extracted layout (C
@@ -80,7 +80,7 @@ the `sh_full_scale` row, and one input capacitor unit of the array plan named as
 The configuration also holds rows of the project's own for the review findings (`doc/design_review.rst`).
 In the same run the least zero-input ADC code is 235 and the greatest gain-8 code 2907, the column never
 falls below 0.45 V, and the S/H maps 605 mV to at most 514 mV over a 28 to 29 mV pedestal. The CI run
-took @SECONDS@ s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings`, on the
+took 871 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings`, on the
 schematic at commit 9d8a1c1, before the amplifier was drawn) read every row without error, and miss the
 hold flatness at one crossing and the power limit at two, as the design notes record. Column power at tt
 moved from 308 to 458 uW as the resistors went from high to low in those runs, and a `signoff sim`
