@@ -292,7 +292,8 @@ adding the corners to the column's own configuration: ss at -40 C and 1.71 V wit
 capacitors (``ss_cold_rclow``), ff at 105 C and 1.71 V with high resistors and capacitors
 (``ff_hot_lowv_rchigh``), ff at -40 C and 1.71 V (``ff_cold_lowv``), ss at 105 C and 1.89 V
 (``ss_hot_highv``), and tt with both passive corners (``tt_rchigh``, ``tt_rclow``). The figures below
-come from that run at commit 9d8a1c1, on the schematic, each bench at the corner's own temperature.
+come from that run at commit be370fc, with the OTA and the capacitor array extracted from their layout
+and the other blocks on their schematics, each bench at the corner's own temperature.
 
 .. list-table::
    :header-rows: 1
@@ -319,19 +320,19 @@ come from that run at commit 9d8a1c1, on the schematic, each bench at the corner
      - 55
      - 44
    * - column power (uW)
-     - 393
-     - 319
-     - 273
-     - 476
-     - 308
-     - 458
+     - 386
+     - 318
+     - 272
+     - 470
+     - 306
+     - 454
    * - least held gate (V)
      - -0.048
-     - -0.049
-     - -0.056
-     - 0.056
+     - -0.050
+     - -0.057
+     - 0.057
      - -0.029
-     - -0.025
+     - -0.026
    * - least comparator input (V)
      - 0.50
      - 0.31
@@ -340,19 +341,19 @@ come from that run at commit 9d8a1c1, on the schematic, each bench at the corner
      - 0.52
      - 0.45
    * - gain-8 settling (ns)
-     - 366
-     - 597
-     - 478
-     - 566
-     - 620
-     - 403
+     - 405
+     - 642
+     - 515
+     - 606
+     - 663
+     - 435
    * - reset-loop phase margin (deg)
-     - 50.8
-     - 64.7
-     - 59.4
-     - 62.1
-     - 65.9
-     - 56.0
+     - 48.3
+     - 62.2
+     - 56.9
+     - 59.3
+     - 63.3
+     - 53.2
    * - S/H INL (%)
      - 0.018
      - 0.010
@@ -376,14 +377,17 @@ come from that run at commit 9d8a1c1, on the schematic, each bench at the corner
      - 6.9
 
 Every block bench met every row at every crossing, and the comparator read its gain-bit sequence
-without error. Two results stand unmet and are listed here:
+without error. The reset loop keeps the least margin, 48.3 deg at ss, -40 C, with low resistors and
+capacitors, against 50.8 deg in the run of 9d8a1c1 on the schematic. Two results stand unmet and are
+listed here:
 
 - The hold flatness misses its 73 uV at ff, 105 C and 1.71 V with high resistors and capacitors (98 uV).
   The held output is still settling after the hold step when the read window opens at 5.8 us and
   creeps by a further 50 to 90 uV to the window's end, more for larger samples. The S/H load gate,
   which the main follower kicks at the hold step, and the replica gate's 0.4 us filter are the likely
-  slow nodes, but no run has isolated them. It is met at the three corners of CI.
-- The column power exceeds 400 uW at ss, 105 C and 1.89 V (476 uW) and at tt with low resistors (458
-  uW). The specification sets power at the typical corner only, where it is 367 uW. Power follows the
+  slow nodes, but no run has isolated them. It is met at the three corners of CI. The run of 9d8a1c1,
+  before the amplifier was drawn, read 98 uV there too.
+- The column power exceeds 400 uW at ss, 105 C and 1.89 V (470 uW) and at tt with low resistors (454
+  uW). The specification sets power at the typical corner only, where it is 364 uW. Power follows the
   bias resistor, because the constant-gm bias sets every block's current as 1/R.
 

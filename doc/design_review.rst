@@ -226,5 +226,5 @@ mismatch seeds on the whole readout and a cold power-up.
      - Column power follows the bias resistor (295 to 438 uW at tt as the resistors move).
      - minor
      - Reported, because the limit is at the typical corner.
-     - row ``power`` (364 uW at tt); the crossing runs give 308 and 458 uW at tt with high and low
+     - row ``power`` (364 uW at tt); the crossing runs give 306 and 454 uW at tt with high and low
        resistors. The datasheet is not written yet.

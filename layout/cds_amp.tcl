@@ -200,7 +200,7 @@ proc draw_ota {} {
     ota_h m3 19.25 27.4 7.2
 
     # Take inn east well below the capacitor
-    # This run 1.7 um under the bottom plate's edge doubled the out to inn coupling, to 0.4 fF.
+    # Run 1.7 um from the bottom plate's edge, it coupled out to inn by 0.4 fF in place of 0.16 fF.
     ota_via 21.3 11.5 1 2
     ota_v m1 21.3 1.6 11.5
     ota_h m1 21.1 $width 1.8
@@ -378,7 +378,7 @@ proc draw_cds_caps {} {
     # At gain 8 the 7C plates sit on the summing node, so p7 coupling to out or top moves the
     # gain like C or Cin. Bare buses gave 13 fF p7 to out and 31 fF p7 to top, -4.6% of gain.
     # Each bus therefore runs between vss guards, under a vss strip on m2 that hides it from
-    # the bottom plates above. A whole m2 sheet did as well but put 0.13 C of ground on p7.
+    # the bottom plates above. A whole m2 sheet did as well but tripled the ground on p7.
     foreach row {1 2 3 4} {
         set y [lindex [cds_caps_unit $row 0] 1]
         foreach net {top p7 out} {

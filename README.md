@@ -80,11 +80,11 @@ the `sh_full_scale` row, and one input capacitor unit of the array plan named as
 The configuration also holds rows of the project's own for the review findings (`doc/design_review.rst`).
 In the same run the least zero-input ADC code is 235 and the greatest gain-8 code 2907, the column never
 falls below 0.45 V, and the S/H maps 605 mV to at most 514 mV over a 28 to 29 mV pedestal. The CI run
-took 871 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings`, on the
-schematic at commit 9d8a1c1, before the amplifier was drawn) read every row without error, and miss the
-hold flatness at one crossing and the power limit at two, as the design notes record. Column power at tt
-moved from 308 to 458 uW as the resistors went from high to low in those runs, and a `signoff sim`
-readout run of the drawn design at ff_hot read 525 uW; the power row is judged at tt only.
+took 871 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings` at commit
+be370fc, with the amplifier extracted) read every row without error, and miss the hold flatness at one
+crossing and the power limit at two, as the design notes record. Column power at tt moves from 306 to
+454 uW as the resistors go from high to low in those runs, and a `signoff sim` readout run of the drawn
+design at ff_hot read 525 uW; the power row is judged at tt only.
 
 ## Required tools
 
