@@ -265,7 +265,8 @@ Noise bench lost the column switch
    negative channel noise of a fully-on g5v0d10v5 device. The bench now reads gds from a replica of the
    switch at the same gate, source and body voltages with no drain-source voltage, driven from a noiseless
    copy of the column. ``benches/noise_post.py`` takes the channel noise off every finger that matches the
-   switch and books 4kT gds through the pilot resistor once.
+   switch and books 4kT gds through the pilot resistor once. With the schematic switch, an operating point
+   of the noise bench at tt and 105 C read 3.228 mS for both the replica and the switch.
 
 Extracted MIM units read high
    The extracted array carries about 9.8 fF between each unit's top plate and its bottom-plate net on top
