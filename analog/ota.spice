@@ -21,7 +21,7 @@ XM4 n1 vcas d2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 XM5 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM6 n1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* cascode gate bias, 2.5 uA through a pair-density diode and 60 um of poly
+* cascode gate bias, 2.5 uA through a pair-density diode and 67 um of poly
 * The gate sits a V_GS plus I*R above the tail, so the pair keeps 0.12 to 0.23 V of V_DS over
 * the corners, and I*R holds because the bias current follows 1/R. Feed it from its own
 * mirror: taken from the load diode, it let the OTA rest with no current when the inverting
@@ -31,8 +31,8 @@ XMP0A pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XMP0B pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCB vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCD vcas vcas rc vss sky130_fd_pr__nfet_01v8_lvt w=3.33 l=0.5 ad=0.97 as=0.97 pd=7.24 ps=7.24
-* The drawn resistor is four 15 um segments, near 69 kOhm with their ends at tt.
-XRC rc tail vss sky130_fd_pr__res_high_po_0p35 l=60
+* The drawn resistor is four 16.8 um segments, 70.7 kOhm with their ends at tt.
+XRC rc tail vss sky130_fd_pr__res_high_po_0p35 l=67.2
 
 * output stage, about 85 uA
 * Standard-threshold PMOS for its output resistance at 0.31 V of V_SD (1.40 V out at 1.71 V).

@@ -69,10 +69,13 @@ Capacitor array plan
    under it and the same summing-node strap over it.
 
 OTA resistors on the per-width poly models
-   The OTA's cascode-bias and nulling resistors used the generic ``res_high_po`` model, which the
-   extraction replaces by the per-width devices that the layout draws. XRC read 69.0 kOhm on the generic
-   model and 80.4 kOhm as drawn (70 um in four segments, tt), which raised the cascode bias by 16%. Both
-   resistors now name the per-width models, and XRC is 60 um in four 15 um segments.
+   The OTA's cascode-bias and nulling resistors used the generic ``res_high_po`` model, while the
+   extraction returns the per-width devices that the layout draws, in four segments for XRC. With the
+   PDK's combined models that signoff uses, an operating point of the resistors alone at tt and 2.5 uA
+   read XRC at 70.6 kOhm on the generic model (70 um) and 73.5 kOhm as drawn in four 17.5 um segments. Both resistors now name the per-width models, and
+   XRC is 67.2 um, drawn as four 16.8 um segments that read 70.7 kOhm at tt, and 68.8 and 73.9 kOhm at
+   -40 and 105 C, as the generic model did. A first fix to 60 um was sized from a comparison made in the
+   PDK's other ngspice library, which showed a 16% difference, and read 63.5 kOhm as drawn.
 
 Failures and fixes
 ------------------

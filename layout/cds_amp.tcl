@@ -66,7 +66,7 @@ proc draw_ota {} {
     set tail       [ota_mos nfet_01v8 6.5 1 2 1]
     set mirror     [ota_mos nfet_01v8 2 1 1 1]
     set cas_diode  [ota_mos nfet_01v8_lvt 3.33 0.5 1 1]
-    set rc         [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 15 nx 4]
+    set rc         [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 16.8 nx 4]
     set rz         [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 22]
     set cc         [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2]
 
@@ -157,12 +157,12 @@ proc draw_ota {} {
     r m1 6.37 [expr {$cas_top + 0.16}] 6.83 24.5
     r m1 6.83 [expr {$cas_top - 0.1}] 7.11 [expr {$cas_top + 0.39}]
     place $rc xrc 2.75 12.8
-    r m1 3.87 20.35 6.32 20.65
-    r m1 2.21 21.95 3.29 22.25
-    r m1 1.38 3.25 2.46 3.55
-    r m1 3.04 3.25 4.12 3.55
-    ota_v m2 1.505 13.0 21.45
-    ota_via1 1.505 21.25
+    r m1 3.87 21.25 6.32 21.55
+    r m1 2.21 22.85 3.29 23.15
+    r m1 1.38 2.35 2.46 2.65
+    r m1 3.04 2.35 4.12 2.65
+    ota_v m2 1.505 13.0 22.35
+    ota_via1 1.505 22.15
 
     # Bias row on ib, tops aligned under one gate bar
     ota_fet $mirror xmb1 7.2  [expr {$nrow_top - 2.0}] 2 ntop
