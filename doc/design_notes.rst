@@ -278,8 +278,8 @@ Extracted MIM units read high
    counts although the capacitor's own top electrode lies between the two metals. It is 4.4% of every
    unit alike, so the ratios hold. It slows the extracted OTA a little, and it is left in the extracted
    netlist that signs off. With it and the wiring on the summing node and p7, settling at ss_cold moved
-   from 561 and 681 ns on the schematic to 610 and 727 ns with the OTA and array extracted (CI run of
-   ``signoff/cds_amp.toml``).
+   from 561 and 681 ns on the schematic to 608 and 725 ns with the OTA and array extracted (CI run of
+   ``signoff/cds_amp.toml`` at deee233).
 
 Column capacitor area
    The first cut carried 7,940 um2 of capacitors a column, half of it the 8 pF sink-gate filter. The held
@@ -296,7 +296,7 @@ adding the corners to the column's own configuration: ss at -40 C and 1.71 V wit
 capacitors (``ss_cold_rclow``), ff at 105 C and 1.71 V with high resistors and capacitors
 (``ff_hot_lowv_rchigh``), ff at -40 C and 1.71 V (``ff_cold_lowv``), ss at 105 C and 1.89 V
 (``ss_hot_highv``), and tt with both passive corners (``tt_rchigh``, ``tt_rclow``). The figures below
-come from that run at commit be370fc, with the OTA and the capacitor array extracted from their layout
+come from that run at commit deee233, with the OTA and the capacitor array extracted from their layout
 and the other blocks on their schematics, each bench at the corner's own temperature.
 
 .. list-table::
@@ -345,18 +345,18 @@ and the other blocks on their schematics, each bench at the corner's own tempera
      - 0.52
      - 0.45
    * - gain-8 settling (ns)
-     - 405
-     - 642
-     - 515
-     - 606
-     - 663
+     - 404
+     - 641
+     - 513
+     - 605
+     - 661
      - 435
    * - reset-loop phase margin (deg)
      - 48.3
      - 62.2
      - 56.9
      - 59.3
-     - 63.3
+     - 63.4
      - 53.2
    * - S/H INL (%)
      - 0.018

@@ -4,7 +4,7 @@ Design review
 The plan of the column was reviewed before design work by readers who had no part in it and who worked
 concrete cases through it. Each finding below has the case that failed, its severity, the fix that the
 design now carries, and the run that shows the fix holding. Rows are those of ``signoff/column.toml``
-and figures come from the CI run of ``signoff run signoff/column.toml`` at commit d45dc7c, worst
+and figures come from the CI run of ``signoff run signoff/column.toml`` at commit deee233, worst
 over the three corners, with the OTA and the capacitor array simulated from their extracted layout and
 the other blocks from their schematics. A finding marked open has no run yet, and its part stands in the
 pending list (``signoff/pending``).
@@ -27,7 +27,7 @@ First review
      - serious
      - The follower gate is held at vsh while the far plate of C_H tracks out_cds. The vsh switch opens
        first and the far plate then moves to vref, so the sample is inverted and the follower always conducts.
-     - rows ``inl_gain8`` and ``inl_gain1`` (0.046% worst); rows ``sh_follower_headroom`` and
+     - rows ``inl_gain8`` and ``inl_gain1`` (0.036% worst); rows ``sh_follower_headroom`` and
        ``sh_follower_headroom_hold`` (900 and 760 mV least)
    * - R2
      - Parking 7C on vref after a reset across the OTA multiplies the OTA offset by 8 at gain 8 (40 mV for a
@@ -35,7 +35,7 @@ First review
      - serious
      - 7C is shorted onto the summing node when it leaves the feedback, so no charge moves and the output
        offset is the OTA offset at both gains.
-     - ``cds_gain`` prints the output offset at both gains (8.6 and 1.3 mV at tt); ``noise`` weights
+     - ``cds_gain`` prints the output offset at both gains (8.5 and 1.3 mV at tt); ``noise`` weights
        each sampling event
    * - R3
      - Zero signal sat at the bottom of the ADC window, and V_SG moved the window by 0.47 V over corners, so a
@@ -43,7 +43,7 @@ First review
      - serious
      - A replica follower on vped is converted against the main one, which cancels V_SG and adds a
        pedestal. The threshold is centred at 63.0 mV.
-     - rows ``adc_window_zero`` and ``adc_window_top`` (codes 235 and 2907)
+     - rows ``adc_window_zero`` and ``adc_window_top`` (codes 235 and 2906)
    * - R4
      - Samples reach the calibration engine one row late, so an unlabelled pass averaged one zero row into
        the 60 mV rows (gain coefficient 14% high).
@@ -63,14 +63,14 @@ First review
      - serious
      - One transient per decision sample (one auto-zero, then a staircase with a strobe each step), and the
        averaging of calibration rows moved to the model.
-     - ``threshold`` runs one transient of 7.25 us per sample; ``make test`` in CI took 871 s on 8 cores
+     - ``threshold`` runs one transient of 7.25 us per sample; ``make test`` in CI took 777 s on 8 cores
    * - R7
      - A constant-gm bias gives about 1.4 times less current at ss_cold, so bandwidth and reset-loop phase
        margin were not both reachable.
      - serious
      - OTA at 130 uA, bias cut to 15 uA, a nulling resistor near 1/gm2, and a reset-loop bench that keeps
        the column line, phi_s and the pixel follower in the loop.
-     - rows ``pm_reset`` (56.6 deg) and ``settling`` (727 ns at ss_cold)
+     - rows ``pm_reset`` (56.7 deg) and ``settling`` (725 ns at ss_cold)
    * - R8
      - RST at vpix + 1.2 V gave a soft reset and a column reset level down to 1.19 V at ss_cold.
      - minor
@@ -128,7 +128,7 @@ Second review
        opens and before phi_s opens, in every row. At phi_g it returns to out_cds only for gain 1. The phi_s
        injection then refers to the input as q/(8C) at both gains.
      - row ``gain_offset_step``, the change of the gain-8 offset over 8 less the gain-1 offset over the
-       reset range (under 5 uV); at one level the difference is -0.12 to -0.27 mV
+       reset range (under 5 uV); at one level the difference is -0.14 to -0.27 mV
    * - S2
      - The level plan lets out_ref - out run from -5 to 635 mV against an ADC range of 0 to 600 mV, so a
        full-scale gain-1 pixel and a dark gain-8 pixel with a negative offset both clip.
@@ -178,7 +178,7 @@ mismatch seeds on the whole readout and a cold power-up.
      - serious
      - ``settle`` drives the column from the bench pixel. The bench pixel's floating diffusion has 0.2 pF
        and its transfer gate no source junction. The sink carries 15 uA and the capacitor units are 205 fF.
-     - rows ``settling`` (610 and 727 ns at ss_cold, -40 and 105 C) and ``settling_every_corner``; dark rows of ``readout``
+     - rows ``settling`` (608 and 725 ns at ss_cold, -40 and 105 C) and ``settling_every_corner``; dark rows of ``readout``
    * - T3
      - The next row's reset kicked vref, which held C_H's far plate, so the held output moved by up to
        0.67 mV inside the read window.

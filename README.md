@@ -25,7 +25,7 @@ engine, the real-number model and the datasheet are not built yet and are listed
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on a clean clone at commit d45dc7c
+Every figure below comes from the CI run of `make test` on a clean clone at commit deee233
 (2026-12-23), read from `build/signoff/column/spec/values.csv` and, for the drawn cells,
 `build/signoff/cds_amp/spec/values.csv`. The view column says what was simulated. "Extracted" means
 that the OTA and the capacitor array with its switches were simulated from their extracted layout (C
@@ -40,26 +40,26 @@ periodic noise analysis. The stretch noise row (90 uV) is missed at every corner
 | whole-column reads in error (`readout`) | 0 | extracted | 0 | 0 | 0 |
 | the same, each of six mismatch samples (`readout_mismatch`) | 0 | extracted | 0 | 0 | 0 |
 | column power, both supplies | 400 uW at tt | extracted | 364 uW | | |
-| gain-8 closed-loop gain before correction | 7.84 to 8.16 | extracted | 7.9676 | 7.9709 | 7.9629 |
-| the same, ten mismatch samples a corner (`gain8_mismatch`) | 7.84 to 8.16 | extracted | 7.961 to 7.978 over all 30 | | |
-| INL, column line to S/H output, gain 8 | 0.15% | extracted | 0.020% | 0.046% | 0.011% |
-| INL, column line to S/H output, gain 1 | 0.15% | extracted | 0.005% | 0.010% | 0.008% |
-| gain-8 settling of a 0.6 V step to 0.1%, bench pixel on the column | 1000 ns at ss_cold | extracted | | 610 ns (-40 C), 727 ns (105 C) | |
-| the same at each corner's own temperature (`settling_every_corner`) | 1000 ns | extracted | 544 ns | 610 ns | 503 ns |
+| gain-8 closed-loop gain before correction | 7.84 to 8.16 | extracted | 7.9692 | 7.9710 | 7.9625 |
+| the same, ten mismatch samples a corner (`gain8_mismatch`) | 7.84 to 8.16 | extracted | 7.961 to 7.977 over all 30 | | |
+| INL, column line to S/H output, gain 8 | 0.15% | extracted | 0.036% | 0.007% | 0.010% |
+| INL, column line to S/H output, gain 1 | 0.15% | extracted | 0.006% | 0.010% | 0.006% |
+| gain-8 settling of a 0.6 V step to 0.1%, bench pixel on the column | 1000 ns at ss_cold | extracted | | 608 ns (-40 C), 725 ns (105 C) | |
+| the same at each corner's own temperature (`settling_every_corner`) | 1000 ns | extracted | 543 ns | 608 ns | 503 ns |
 | gain-8 noise, input referred, 105 C | 150 uV (stretch 90 uV) | extracted | 108.2 uV | 99.3 uV | 117.8 uV |
 | OTA phase margin, gain-8 transfer | 45 deg | extracted | 102 | 105 | 100 |
 | OTA phase margin, gain-1 transfer | 45 deg | extracted | 64 | 67 | 61 |
-| OTA phase margin, reset loop | 45 deg | extracted | 58.7 | 56.6 | 57.9 |
+| OTA phase margin, reset loop | 45 deg | extracted | 58.7 | 56.7 | 57.9 |
 | gain decision, mean +/- 3 sigma of 30 mismatch samples | 55 to 72 mV | schematic | 60.3 to 65.7 mV | 60.2 to 65.7 mV | 60.1 to 65.9 mV |
 | start-up of bias core and sink, worse of 1 us and 1 ms ramps | 20 us | schematic | 6.9 us | 6.9 us | 6.9 us |
 | held output flat over the read window (`hold_flat`) | 73 uV | extracted | 31 uV | 37 uV | 45 uV |
 | least held gate in overrange (`held_gate_floor`) | -0.1 V | extracted | -0.029 V | -0.054 V | 0.059 V |
 | least comparator input in overrange (`comparator_input_floor`) | -0.1 V | extracted | 0.49 V | 0.56 V | 0.39 V |
-| gain-8 offset over 8 less gain-1 offset, change over reset 1.45 to 1.9 V | -0.5 to 0.5 mV | extracted | -4.6 uV | -4.7 uV | -4.8 uV |
+| gain-8 offset over 8 less gain-1 offset, change over reset 1.45 to 1.9 V | -0.5 to 0.5 mV | extracted | -4.7 uV | -4.8 uV | -4.8 uV |
 
 The drawn cells pass DRC (Magic and the PDK's KLayout deck) and LVS in `signoff run
-signoff/cds_amp.toml`, which also holds the gain-8 gain (7.9676, 7.9709 and 7.9629 V/V) and the
-settling (610 and 727 ns at ss_cold) as rows of its own, labelled as simulated on the layout.
+signoff/cds_amp.toml`, which also holds the gain-8 gain (7.9692, 7.9710 and 7.9625 V/V) and the
+settling (608 and 725 ns at ss_cold) as rows of its own, labelled as simulated on the layout.
 
 | cell | area | wiring capacitance (extracted) |
 |---|---|---|
@@ -78,10 +78,10 @@ the `sh_full_scale` row, and one input capacitor unit of the array plan named as
 (`tests/faults/cin_unit_on_p7.patch`) by LVS.
 
 The configuration also holds rows of the project's own for the review findings (`doc/design_review.rst`).
-In the same run the least zero-input ADC code is 235 and the greatest gain-8 code 2907, the column never
+In the same run the least zero-input ADC code is 235 and the greatest gain-8 code 2906, the column never
 falls below 0.45 V, and the S/H maps 605 mV to at most 514 mV over a 28 to 29 mV pedestal. The CI run
-took 871 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings` at commit
-be370fc, with the amplifier extracted) read every row without error, and miss the hold flatness at one
+took 777 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings` at commit
+deee233, with the amplifier extracted) read every row without error, and miss the hold flatness at one
 crossing and the power limit at two, as the design notes record. Column power at tt moves from 306 to
 454 uW as the resistors go from high to low in those runs, and a `signoff sim` readout run of the drawn
 design at ff_hot read 525 uW; the power row is judged at tt only.
