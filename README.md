@@ -83,8 +83,8 @@ falls below 0.45 V, and the S/H maps 605 mV to at most 514 mV over a 28 to 29 mV
 took 777 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings` at commit
 deee233, with the amplifier extracted) read every row without error, and miss the hold flatness at one
 crossing and the power limit at two, as the design notes record. Column power at tt moves from 306 to
-454 uW as the resistors go from high to low in those runs, and a `signoff sim` readout run of the drawn
-design at ff_hot read 525 uW; the power row is judged at tt only.
+454 uW as the resistors go from high to low in those runs, and the CI run's readout prints 263 uW at
+ss_cold and 525 uW at ff_hot; the power row is judged at tt only.
 
 ## Required tools
 
