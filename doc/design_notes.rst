@@ -256,11 +256,13 @@ Gain 8 at 7.63 on the drawn array
    array extracted). At gain 8 the 7C plates are shorted onto the summing node, so any coupling from p7
    to out acts as feedback capacitance and any coupling from p7 to top as input capacitance. The three
    bottom-plate buses ran bare on m1, 2 um apart under every core row, and gave 12.9 fF from p7 to out and
-   31 fF from p7 to top. The buses are now 3 um apart with vss guards between them, and the out bus runs
-   under a vss strip on m2. That leaves 2.1 fF from p7 to out and 21.8 fF from p7 to top, and the gain
-   reads 7.968 at tt, 7.971 at ss_cold and 7.963 at ff_hot in the same runs. An m2 sheet over all three
-   buses did as well for the gain, but it tripled the ground capacitance of p7, which sits on the summing
-   node at gain 8.
+   31 fF from p7 to top (coupling capacitors summed from ``signoff extract`` of the array). The buses are
+   now 3 um apart with vss guards between them, and the out bus runs under a vss strip on m2. The same
+   sums then give 2.1 fF from p7 to out and 21.8 fF from p7 to top, and ``signoff sim`` of ``cds_gain``
+   read 7.968 at tt, 7.971 at ss_cold and 7.963 at ff_hot. The CI run of deee233, after the resistor
+   change above, reads 7.9692, 7.9710 and 7.9625. An m2 sheet over all three buses did as well for the
+   gain, but it raised the ground capacitance of p7, which sits on the summing node at gain 8, from 64 to
+   170 fF in the same sums.
 
 Noise bench lost the column switch
    The extraction renumbers the array's devices and returns the column switch's nfet as four fingers, so
@@ -269,11 +271,14 @@ Noise bench lost the column switch
    switch at the same gate, source and body voltages with no drain-source voltage, driven from a noiseless
    copy of the column. ``benches/noise_post.py`` takes the channel noise off every finger that matches the
    switch and books 4kT gds through the pilot resistor once. With the schematic switch, an operating point
-   of the noise bench at tt and 105 C read 3.228 mS for both the replica and the switch.
+   of the noise bench at tt and 105 C read 3.228 mS for both the replica and the switch. With the switch
+   extracted, the same operating point read 3.228 mS for the replica and 4 x 0.806 mS (3.225 mS) for the
+   four fingers.
 
 Extracted MIM units read high
    The extracted array carries about 9.8 fF between each unit's top plate and its bottom-plate net on top
-   of the MIM device, and the OTA's 1 pF Miller capacitor carries 44 fF more. Both match the kit's m4 to
+   of the MIM device, and the OTA's 1 pF Miller capacitor carries 44 fF more (coupling capacitors summed
+   from ``signoff extract`` of both cells). Both match the kit's m4 to
    m3 overlap capacitance in Magic's extraction rules (84.03 aF/um2) over the top plate, which Magic
    counts although the capacitor's own top electrode lies between the two metals. It is 4.4% of every
    unit alike, so the ratios hold. It slows the extracted OTA a little, and it is left in the extracted

@@ -378,7 +378,7 @@ proc draw_cds_caps {} {
     # At gain 8 the 7C plates sit on the summing node, so p7 coupling to out or top moves the
     # gain like C or Cin. Bare buses gave 13 fF p7 to out and 31 fF p7 to top, -4.6% of gain.
     # Each bus therefore runs between vss guards, under a vss strip on m2 that hides it from
-    # the bottom plates above. A whole m2 sheet did as well but tripled the ground on p7.
+    # the bottom plates above. A whole m2 sheet did as well but put 170 fF of ground on p7, not 64.
     foreach row {1 2 3 4} {
         set y [lindex [cds_caps_unit $row 0] 1]
         foreach net {top p7 out} {

@@ -68,9 +68,10 @@ settling (608 and 725 ns at ss_cold) as rows of its own, labelled as simulated o
 
 ![Drawn cells: the OTA on the left, the capacitor array with its switches on the right](doc/cds_amp_layout.png)
 
-The picture comes from `make layout-png`. The wiring capacitance includes about 9.8 fF a capacitor unit
-and 44 fF on the OTA's Miller capacitor that Magic counts between the top-plate metal and the bottom
-plate, as `doc/design_notes.rst` explains.
+The picture comes from `make layout-png`. Area and wiring capacitance are the `cds_amp` run's figures.
+The wiring capacitance includes about 9.8 fF a capacitor unit and 44 fF on the OTA's Miller capacitor
+that Magic counts between the top-plate metal and the bottom plate (summed from `signoff extract` of the
+cells), as `doc/design_notes.rst` explains.
 
 The model, calibration and logic rows are not measured yet and stand in `signoff/pending`. Two planted
 faults are caught: the S/H attenuation capacitor left out (`tests/faults/sh_attenuator_missing.patch`) by
