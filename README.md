@@ -26,8 +26,8 @@ engine, the real-number model and the datasheet are not built yet and are listed
 ## Results
 
 Every figure below comes from the CI run of `make test` on a clean clone at commit deee233
-(2026-12-23), and the CI run of 2682b3d, whose changes after it are comments and documents, printed the
-same values, read from `build/signoff/column/spec/values.csv` and, for the drawn cells,
+(2026-12-23). The CI run of 2682b3d, which since changes only comments and documents, printed the
+same values. They are read from `build/signoff/column/spec/values.csv` and, for the drawn cells,
 `build/signoff/cds_amp/spec/values.csv`. The view column says what was simulated. "Extracted" means
 that the OTA and the capacitor array with its switches were simulated from their extracted layout (C
 only, Magic), with the bias, sink, comparator and S/H on their schematics. Signoff's own column table
