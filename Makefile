@@ -3,7 +3,7 @@
 CONFIG := signoff/column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout layout-png signoff readout pending area crossings
+.PHONY: test unit layout layout-png signoff readout pending area crossings plots datasheet-table
 
 # what CI runs
 test: unit area signoff
@@ -43,3 +43,14 @@ area:
 # each block's shortest bench at the crossing corners, outside CI
 crossings: layout
 	python3 crossings/run.py
+
+# datasheet plots into doc/plots, from fresh runs at one corner each
+plots: layout
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 scripts/datasheet_plots.py
+
+# datasheet specification table from a signoff run, named by the commit it ran on
+RUNS ?= build/signoff
+datasheet-table:
+	@test -n "$(COMMIT)" || { echo "give COMMIT, the commit of the run in $(RUNS)"; exit 1; }
+	python3 scripts/datasheet_table.py --commit $(COMMIT) --runs $(RUNS)

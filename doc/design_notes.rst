@@ -292,6 +292,21 @@ Column capacitor area
    comparator capacitors bring it to 2,899 um2 (``make area``), 81 um2 of it the S/H replica-gate
    capacitor added later.
 
+Model offsets taken on a stiff column source
+   The first model took its offsets and gains from a CDS cycle with the column driven through 5 kOhm
+   from a stepped source. Its gain-8 offset there was 8.62 mV at tt, against 8.23 mV in calibration rows
+   through the vcal gate, and the model read 0.34 to 0.44 mV above the transistors over the whole gain-8
+   transfer (``signoff sim`` of ``model`` at the three corners). No run isolated what moves the offset
+   with the column's source. The model now takes offsets and gains from the column's own calibration
+   rows, the same rows that the calibration engine reads, and the largest difference at tt fell to
+   0.29 mV.
+
+Calibration sum update too slow for 50 MHz
+   In a trial of the stock flow through placement, at the slow corner with estimated wiring, the first
+   engine missed the 20 ns period by 1.5 ns. Pipeline stages were added, and the same trial then left
+   2.1 ns of setup slack, with the worst path on the update of a column's calibration sum. The slack
+   that counts comes from the routed flow in CI.
+
 Crossing runs
 -------------
 
