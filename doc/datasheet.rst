@@ -1,0 +1,358 @@
+alder-column datasheet
+======================
+
+alder-column is one column of a gain-adaptive readout for automotive CMOS image sensors in SKY130. It
+reads a 4T pinned-photodiode pixel through correlated double sampling (CDS) at gain 8 or gain 1,
+chosen for each pixel inside the CDS cycle, and hands the chip's ADC a held sample, a reference output
+and the gain bit. A calibration engine in SystemVerilog measures each column's offset and gain at both
+gains and corrects every sample into a 15-bit word. Figures are referred to the column line, where
+full scale is 0.6 V, unless a row says otherwise.
+
+The column contains five hand-written SPICE blocks: a cascoded NMOS column sink, the switched-capacitor
+CDS amplifier around a two-stage Miller OTA, a preamplified StrongARM comparator, a sample-and-hold
+(S/H) with PMOS source followers, and a beta-multiplier bias with start-up. The OTA and the capacitor
+array with its switches are drawn in Magic, and every figure of the CDS amplifier below is simulated
+from their extracted layout. The engine is synthesised and routed on sky130hd by the stock OpenROAD
+flow. A real-number model of the column, fitted from block simulations, carries the calibration
+figures.
+
+{{RUN}}
+
+Operation
+---------
+
+Each 8 us row starts with the reset of the pixel's floating diffusion. The reset level is sampled on
+the input capacitor Cin (8 units) while the OTA is held in unity feedback, and the summing node is
+frozen when phi_r opens at 2.4 us. The isolation switch phi_s then parks Cin. After the transfer gate
+moves the photocharge, the comparator, whose preamplifier was auto-zeroed on the reset level, compares
+the column step with a threshold of 63 mV and strobes at 3.9 us. At 4.0 us its bit sets the feedback:
+gain 8 keeps only the unit capacitor C in the feedback and shorts 7C onto the summing node, gain 1 keeps
+C and 7C. Cin is reconnected at 4.2 us and its charge transferred, so that
+
+   out_cds = vref + Vos + G (V_reset - V_signal)
+
+with G = 8 or 1 and Vos the OTA's offset, alike at both gains. The S/H takes out_cds when phi_sh falls
+at 5.6 us and latches the gain bit with it. Its held gate drives a PMOS follower, and a replica follower
+on vped gives out_ref, so the ADC converts
+
+   out_ref - out = pedestal + a (out_cds - vref)
+
+with a near 0.80 and a pedestal near 28 mV. The sample stays flat from 5.8 us to 4.2 us of the next row,
+which is the window in which the ADC channel converts its columns.
+
+Row timing
+~~~~~~~~~~
+
+Times are in microseconds from the start of the row, drawn at 0.2 us a character. Phases come
+from the row driver through 1 kOhm with 2 ns edges.
+
+.. code-block:: text
+
+   us      0    1    2    3    4    5    6    7    8
+   SEL     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   0.0 - 8.0
+   RST     _‾‾‾‾___________________________________   0.2 - 1.0   (5.0 V)
+   phi_s   _‾‾‾‾‾‾‾‾‾‾‾‾________‾‾‾‾‾‾‾‾‾‾‾‾‾______   0.2 - 2.6, 4.2 - 6.9
+   phi_r   _‾‾‾‾‾‾‾‾‾‾‾____________________________   0.2 - 2.4
+   phi_az  _‾‾‾‾‾‾‾‾‾‾‾____________________________   0.2 - 2.5
+   TX      ______________‾‾‾_______________________   2.8 - 3.4   (2.5 V)
+   clk     ___________________‾‾‾__________________   3.9 - 4.4
+   phi_g   ____________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾______   4.0 - 6.9
+   phi_sh  _____________________‾‾‾‾‾‾‾____________   4.2 - 5.6
+   phi_shd _____________________‾‾‾‾‾‾‾____________   4.2 - 5.65
+   phi_bs  ___________________________________‾‾‾‾_   7.0 - 7.8
+   read    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾________‾‾‾‾‾‾‾‾‾‾‾   5.8 to 4.2 of the next row
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 10 60
+
+   * - Phase
+     - High (us)
+     - Level
+     - Purpose
+   * - SEL
+     - 0.0 to 8.0
+     - vpix
+     - pixel row select, held for the whole row
+   * - RST
+     - 0.2 to 1.0
+     - 5.0 V
+     - reset of the floating diffusion
+   * - phi_s, phi_s_b
+     - 0.2 to 2.6, 4.2 to 6.9
+     - vpix
+     - Cin tracks the reset level, then the charge transfer
+   * - phi_r
+     - 0.2 to 2.4
+     - vdd
+     - OTA reset, opened first
+   * - phi_az
+     - 0.2 to 2.5
+     - vdd
+     - comparator auto-zero, 7C in the feedback
+   * - TX
+     - 2.8 to 3.4
+     - 2.5 V
+     - charge transfer in the pixel
+   * - clk
+     - 3.9 to 4.4
+     - vdd
+     - comparator strobe
+   * - phi_g
+     - 4.0 to 6.9
+     - vdd
+     - feedback set from the gain bit
+   * - phi_sh
+     - 4.2 to 5.6
+     - vdd
+     - follower gate on vsh, sample and gain bit taken when it falls
+   * - phi_shd
+     - 4.2 to 5.65
+     - vdd
+     - C_H far plate on out_cds, then on vhr (break before make inside)
+   * - phi_bs
+     - 7.0 to 7.8
+     - vpix
+     - sink gate sampled from the bias
+   * - phi_cal, phi_cal_b
+     - 0.0 to 8.0
+     - vpix
+     - calibration rows only, with SEL low; vcal steps by 0 or -60 mV at 2.8 us
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Level and use
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V core supply and ground
+   * - vpix
+     - supply
+     - 3.135 to 3.465 V pixel and column-line supply
+   * - col
+     - input
+     - column line from the pixel array, reset level 1.45 to 1.9 V, 0.6 V full scale below it
+   * - vcal
+     - input
+     - calibration level near 1.6 V, switched onto col while phi_cal is high
+   * - vref
+     - input
+     - 0.75 V, OTA reference and comparator auto-zero level
+   * - vthr
+     - input
+     - vref - 63 mV, comparator threshold
+   * - vhr
+     - input
+     - 0.75 V, hold level of C_H's far plate, a line that nothing else loads
+   * - vsh
+     - input
+     - vdd - 1.0 V, follower gate level while the S/H tracks
+   * - vped
+     - input
+     - vsh + 28 mV, replica follower gate, sets the pedestal
+   * - phases
+     - input
+     - as in the row timing table, through 1 kOhm
+   * - force_g1, force_g8
+     - input
+     - vdd level, override of the gain bit in calibration rows
+   * - out, out_ref
+     - output
+     - 0.3 to 1.4 V, each driving 1.5 pF of ADC bus; the ADC converts out_ref - out
+   * - gain8
+     - output
+     - vdd level, gain bit held with the sample
+   * - out_cds, g8
+     - output
+     - CDS amplifier output and the comparator's bit, for test only
+
+Calibration engine
+------------------
+
+One engine serves one ADC channel of ``COLUMNS`` columns (16 in the routed flow) at 50 MHz. After
+``start`` it drives four passes of 8 rows through ``cal_mode``, ``cal_step``, ``force_g1`` and
+``force_g8``: zero at gain 8, 60 mV at gain 8, zero at gain 1 and 60 mV at gain 1. The configuration of
+each row is latched beside the gain bit when phi_sh falls and returned with every code, and the engine
+labels codes by that configuration alone, so a code may arrive in its own row or in the next.
+
+Per column it stores an offset with 3 fractional bits (the sum of the 8 zero codes) and a gain
+coefficient k = ideal step / measured step in Q2.14, with ideal steps of 3276.8 codes at gain 8 and
+409.6 codes at gain 1. One sequential divider, shared by all columns, forms k. A measured step outside
+0.75 to 1.25 of ideal gives k = 1.0 and sets the column's flag for that gain. In normal rows each code
+x is corrected as
+
+   word = (x - offset) k, shifted left 3 bits at gain 1, saturated to 0 to 32767
+
+at one sample a clock, 6 clocks after its code. A gain-8 word of 3276.8 and a gain-1 word of 3276.8
+both stand for 60 mV at the column (18.3 uV a word).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Use
+   * - clk, rst_n
+     - input
+     - 50 MHz clock, asynchronous active-low reset
+   * - start
+     - input
+     - request a calibration, ignored while busy
+   * - row_start
+     - input
+     - one-clock pulse at the start of each row; the row outputs change only then
+   * - cal_mode, cal_step, force_g1, force_g8
+     - output
+     - row configuration to the row driver, held for whole rows
+   * - busy
+     - output
+     - high from start until every coefficient is written
+   * - adc_valid, adc_code[11:0], adc_gain8
+     - input
+     - one ADC code with its gain bit
+   * - adc_config[3:0]
+     - input
+     - {cal_mode, cal_step, force_g1, force_g8} latched with the gain bit
+   * - adc_column
+     - input
+     - column of the code
+   * - out_valid, out_word[14:0], out_gain8, out_column
+     - output
+     - corrected word with its gain bit and column
+   * - read_column
+     - input
+     - column of the coefficient read port
+   * - read_offset8, read_offset1, read_k8, read_k1, read_flag8, read_flag1
+     - output
+     - that column's stored coefficients and flags, one clock after read_column
+
+A column whose codes of a pass are missing when the calibration ends gets k = 1.0 and its flag, and its
+offset is cleared if its zero pass was incomplete, so ``busy`` always falls.
+
+Model
+-----
+
+``model/column_model.sv`` models the column row by row in real numbers. When phi_sh falls it takes the
+column step, decides the gain from its threshold (or the overrides), and returns
+
+   out_ref - out = pedestal + u + c2 u^2 + c3 u^3,  u = a clip(Vos + G step)
+
+where G = (Cin / Cf) / (1 + 1 / (A0 beta)) (1 - loss) with beta = Cf / (Cin + Cf + Cp), and the
+configuration latched beside the gain bit. ``model/adc_model.sv`` is the 12-bit ADC over 0.6 V. The
+``model`` bench fits every parameter at the run's corner from block runs, never from the transfer that
+it is compared with:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Source
+   * - Cin, Cf at each gain, Cp
+     - the array's netlist (extracted), MIM units valued by a one-unit AC run
+   * - A0, output limits
+     - OTA open loop, DC gain at 1 Hz and a DC sweep of the input
+   * - Vos, G and loss at each gain
+     - the column's calibration rows through the vcal gate, zero and 60 mV at forced gain
+   * - pedestal, a, c2, c3
+     - S/H DC sweep of 11 levels, cubic fit of the held output averaged over the read window
+   * - threshold
+     - the comparator's trip point, one auto-zero then a staircase
+
+The bench then runs the whole column with the bench pixel on its line over 9 gain-8 rows of 0 to about
+47 mV, feeds each row's column levels to the model in Icarus, and prints ``error_mv``, the largest
+difference at the output over every read window.
+
+{{MODEL}}
+
+Specification
+-------------
+
+The table gives every row at each corner, with the least margin to its limit. The view says what was
+simulated:
+
+- extracted: the OTA and the capacitor array with its switches from their extracted layout (C only),
+  the bias, sink, comparator and S/H from their schematics;
+- layout: the same, judged in the drawn block's own configuration;
+- schematic: a block bench on schematics alone;
+- model: the real-number model with parameters fitted at the corner, compared with or calibrated by
+  extracted transistor columns;
+- RTL: the engine in Icarus; routed: the engine after the stock OpenROAD flow.
+
+The corners are tt (1.80 V, 27 C, vpix 3.3 V), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors
+high, vpix 3.135 V) and ff_hot (ff, 1.89 V, 105 C, resistors and capacitors low, vpix 3.465 V). Noise
+rows run at 105 C at every corner. The noise figure is a ``.noise`` estimate with sampled kT/C added,
+because ngspice has no periodic noise analysis. Mismatch uses the kit's models with fixed seeds. Stretch
+rows are printed and gate nothing.
+
+.. include:: datasheet_rows.rst
+
+{{SPEC}}
+
+Transfer and linearity
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/transfer_inl.png
+
+   Held output against the column step at forced gain 8 and gain 1, with the residual from the fitted
+   line (``inl`` bench at tt, OTA and array extracted).
+
+Correction across the gain switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``calibration`` bench runs the four calibration rows on one transistor column with the bench pixel
+on its line, gives their codes to the engine's RTL, and sweeps the model, with that column's own
+offsets, gains and S/H fitted from the same rows, across the gain switch. The jump is the difference of
+straight lines fitted to the corrected words on each side, at the threshold. The residual offset is the
+intercept of the corrected words over 0.2 to 3 mV, so that words saturated at 0 do not hide it.
+
+.. figure:: plots/corrected_switch.png
+
+   Corrected word less the column step, in uV at the column, 4 mV either side of the threshold
+   (``calibration`` bench at tt without mismatch, OTA and array extracted). The gain-1 spread is one
+   gain-1 code.
+
+Settling
+~~~~~~~~
+
+.. figure:: plots/settling.png
+
+   out_cds after Cin reconnects at 4.2 us, and its distance to the final value with the 0.1% band
+   (``settle`` bench at ss_cold, -40 C and 105 C, bench pixel on the column, OTA and array extracted).
+
+Noise
+~~~~~
+
+The noise bench holds the column in the configuration of each sampling event (phi_r opening, 7C parked,
+the S/H sample) and of the hold, runs ``.noise`` from 10 Hz, and combines the events of each device with
+the weighting of the real sampling instants, so that noise common to the reset and signal samples
+cancels where it should and adds where it does not. The groups below add in power to the total.
+
+.. figure:: plots/noise_events.png
+
+   Input-referred gain-8 noise by group at 105 C (``noise`` bench at the three corners, OTA and array
+   extracted).
+
+{{NOISE}}
+
+Power, area and start-up
+------------------------
+
+{{POWER}}
+
+Crossings and mismatch
+----------------------
+
+{{CROSSINGS}}
+
+Not covered
+-----------
+
+{{UNCOVERED}}
