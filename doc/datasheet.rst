@@ -16,7 +16,11 @@ from their extracted layout. The engine is synthesised and routed on sky130hd by
 flow. A real-number model of the column, fitted from block simulations, carries the calibration
 figures.
 
-{{RUN}}
+Every figure below comes from the CI run of ``make test`` on a clean clone at commit 5c18a9e
+(2026-12-23), which ended ``SIGNOFF PASS`` on both configurations, unless its text names another run.
+The specification table is generated from that run's values by ``scripts/datasheet_table.py``. The
+plots were drawn by ``make plots`` (``scripts/datasheet_plots.py``) on the circuits and benches of commit
+29a638f, which are those of 5c18a9e.
 
 Operation
 ---------
@@ -29,10 +33,13 @@ the column step with a threshold of 63 mV and strobes at 3.9 us. At 4.0 us its b
 gain 8 keeps only the unit capacitor C in the feedback and shorts 7C onto the summing node, gain 1 keeps
 C and 7C. Cin is reconnected at 4.2 us and its charge transferred, so that
 
-   out_cds = vref + Vos + G (V_reset - V_signal)
+   out_cds = vref + G (V_reset - V_signal + Vq)
 
-with G = 8 or 1 and Vos the OTA's offset, alike at both gains. The S/H takes out_cds when phi_sh falls
-at 5.6 us and latches the gain bit with it. Its held gate drives a PMOS follower, and a replica follower
+with G = 8 or 1. Vq is the offset referred to the column, mostly charge injected by the switches that
+open after the reset (the OTA's own input offset without mismatch is 17 to 49 uV in the model's OTA
+runs), and it is nearly alike at both gains: 1.03 mV at gain 8 and 1.22 mV at gain 1 at tt, from the
+model's fit below. The S/H takes out_cds
+when phi_sh falls at 5.6 us and latches the gain bit with it. Its held gate drives a PMOS follower, and a replica follower
 on vped gives out_ref, so the ADC converts
 
    out_ref - out = pedestal + a (out_cds - vref)
@@ -270,7 +277,61 @@ The bench then runs the whole column with the bench pixel on its line over 9 gai
 47 mV, feeds each row's column levels to the model in Icarus, and prints ``error_mv``, the largest
 difference at the output over every read window.
 
-{{MODEL}}
+The fitted parameters and the agreement at each corner, from the ``model`` bench of the CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest difference from the transistors (limit 1 mV)
+     - 0.294 mV
+     - 0.042 mV
+     - 0.180 mV
+   * - Cin / Cf at gain 8, from the netlist
+     - 7.911
+     - 7.921
+     - 7.899
+   * - A0
+     - 69,316
+     - 66,199
+     - 56,633
+   * - G at gain 8
+     - 7.9741
+     - 7.9711
+     - 7.9633
+   * - G at gain 1
+     - 0.99940
+     - 0.99927
+     - 0.99900
+   * - Vos at gain 8, at out_cds
+     - 8.227 mV
+     - 7.267 mV
+     - 9.232 mV
+   * - Vos at gain 1, at out_cds
+     - 1.220 mV
+     - 1.045 mV
+     - 1.414 mV
+   * - S/H gain a
+     - 0.80044
+     - 0.79886
+     - 0.80144
+   * - pedestal
+     - 28.567 mV
+     - 28.291 mV
+     - 28.901 mV
+   * - threshold at the column
+     - 63.065 mV
+     - 63.060 mV
+     - 63.069 mV
+
+The loss term comes out near -0.8%, so the measured gain-8 gain is above the ratio of the extracted
+capacitances. The extraction counts the m4 to m3 overlap over each unit's top plate as wiring, and the
+term absorbs that and the summing node's other couplings. The clip limits are fitted but no gain-8 row
+reaches them.
 
 Specification
 -------------
@@ -294,7 +355,12 @@ rows are printed and gate nothing.
 
 .. include:: datasheet_rows.rst
 
-{{SPEC}}
+The calibration rows run 10 mismatched transistor columns at each corner. Over those 30 columns
+the corrected jump at the switch is 0.002 to 0.092 mV, the corrected dark offset lies between -10.8 and
+16.0 uV (its spread is 7.9, 9.2 and 9.1 uV rms at tt, ss_cold and ff_hot), the gain coefficients are
+1.2517 to 1.2569 at gain 8 and 1.2450 to 1.2526 at gain 1 (the S/H gain near 0.80 sets them near 1.25),
+and no column is flagged. Each of the four calibration levels is simulated once a column and its code
+repeated for the 8 rows of its pass, so the codes carry no temporal noise.
 
 Transfer and linearity
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -340,19 +406,109 @@ cancels where it should and adds where it does not. The groups below add in powe
    Input-referred gain-8 noise by group at 105 C (``noise`` bench at the three corners, OTA and array
    extracted).
 
-{{NOISE}}
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Gain-8 noise at the input, 105 C (uV rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pixel follower, select device and column line, sampled events
+     - 78.3
+     - 72.0
+     - 85.1
+   * - CDS amplifier, sampled events
+     - 69.9
+     - 63.8
+     - 76.5
+   * - kT/C on the hold capacitor
+     - 12.6
+     - 11.8
+     - 13.6
+   * - S/H followers and bus while held
+     - 22.9
+     - 21.9
+     - 24.3
+   * - total (limit 150, stretch 90)
+     - 108.2
+     - 99.3
+     - 117.8
+   * - the column's own noise, pixel follower and select device left out
+     - 85.3
+     - 77.2
+     - 93.9
+
+The last line is for users whose pixel differs from the bench pixel: add your pixel's own noise to it
+in power. The stretch limit of 90 uV is missed at every corner. The largest single sources at tt are
+the pixel follower (60 uV), the sink's degeneration resistor (29 uV), the select device (28 uV), the
+resistor in series with 7C (26 uV) and four lvt devices of the extracted OTA (18 uV each), as the
+``noise`` bench prints them.
 
 Power, area and start-up
 ------------------------
 
-{{POWER}}
+The column draws 363.8 uW from both supplies at tt (``readout`` bench, limit 400 uW at tt), 262.8 uW
+at ss_cold and 524.8 uW at ff_hot. Power follows the bias resistor, because the constant-gm bias sets
+every block's current as 1/R. In the crossing runs of commit deee233 it moved from 306 to 454 uW at tt
+as the resistors went from high to low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Area
+   * - capacitors of the column (``make area``)
+     - 2,899 um2: 2,712 um2 of MIM and 187 um2 of thin-oxide gates
+   * - drawn OTA
+     - 2,165 um2 (51.3 x 42.2 um), 227 fF of wiring
+   * - drawn capacitor array with its switches
+     - 9,085 um2, 661 fF of wiring
+   * - calibration engine, 16 columns, routed on sky130hd
+     - 118,531 um2 of cells (12,729 instances with tap cells, 1,846 flip-flops) on a 514 x 514 um die
+
+The drawn areas come from the ``cds_amp`` configuration's extraction. The engine's figures come from the
+``cal_flow`` bench of the CI run, which routed it in 771 s on two threads with 1.84 ns of setup slack
+(slow corner) and 0.12 ns of hold slack (fast corner).
+
+After the supply ramp, the bias core reaches 1% of its final current in 1.0 to 1.5 us and the sink in
+6.9 us, at every corner and for both 1 us and 1 ms ramps (``startup`` row). The sink's gate is sampled
+at 7.0 to 7.8 us of every row and the first row runs with the sink off until then. If you start the
+rows with the ramp, row 0 is lost and row 1 is the first valid row. This follows from the start-up
+bench, and no bench reads a row sequence from a cold power-up.
 
 Crossings and mismatch
 ----------------------
 
-{{CROSSINGS}}
+Outside CI, ``make crossings`` ran each block's shortest bench and the whole-column readout at six
+corners that the specification's ranges allow beyond the three of CI (commit deee233, OTA and array
+extracted). Every block bench met its rows and the readout read every row without error. Three results
+stand unmet there and are listed in the design notes:
+
+- the hold flatness reads 98 uV against 73 uV at ff, 105 C and 1.71 V with high resistors and capacitors;
+- the column power is 470 uW at ss, 105 C and 1.89 V and 454 uW at tt with low resistors (the limit is
+  set at tt with typical resistors);
+- the reset loop keeps 48.3 deg of phase margin at ss, -40 C with low resistors and capacitors, above
+  the 45 deg limit but the least of all runs.
+
+Mismatch runs in CI, with the kit's mismatch models and fixed seeds: 18 whole-column readouts without an
+error, 30 gain-8 gains of 7.9613 to 7.9774, a gain decision of 60.08 to 65.91 mV (mean +/- 3 sigma of
+30 samples at each corner), and 30 calibrated columns as above.
 
 Not covered
 -----------
 
-{{UNCOVERED}}
+- Noise is a ``.noise`` estimate per sampling event with kT/C added, because ngspice has no periodic
+  noise analysis. Transient runs carry no device noise.
+- The bias, sink, comparator and S/H are not drawn. They are simulated from their schematics with
+  estimated wire loads.
+- Columns sharing the reference lines and the ADC bus, and coupling through the substrate, are not
+  simulated. The S/H hold reference vhr is assumed quiet.
+- The ADC is an ideal 12-bit quantizer in the benches and the model.
+- The calibration of mismatched columns repeats each level's code for the 8 rows of a pass, with no
+  row noise, and the model is swept with that column's parameters fitted from its own calibration rows.
+- The engine's routed layout is checked by the router's DRC and antenna checks only. It has no LVS
+  (the flow's ``make lvs`` does not run as installed) and no gate-level simulation.
+- The crossing corners run outside CI, and three results there stand unmet (see above).
+- No bench reads a row sequence from a cold power-up.

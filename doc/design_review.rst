@@ -4,10 +4,9 @@ Design review
 The plan of the column was reviewed before design work by readers who had no part in it and who worked
 concrete cases through it. Each finding below has the case that failed, its severity, the fix that the
 design now carries, and the run that shows the fix holding. Rows are those of ``signoff/column.toml``
-and figures come from the CI run of ``signoff run signoff/column.toml`` at commit deee233, worst
+and figures come from the CI run of ``signoff run signoff/column.toml`` at commit 5c18a9e, worst
 over the three corners, with the OTA and the capacitor array simulated from their extracted layout and
-the other blocks from their schematics. A finding marked open has no run yet, and its part stands in the
-pending list (``signoff/pending``).
+the other blocks from their schematics. Every finding now has a run.
 
 First review
 ------------
@@ -49,7 +48,8 @@ First review
        the 60 mV rows (gain coefficient 14% high).
      - serious
      - Each code carries the configuration of the row that made it (see S3 below for the form this takes).
-     - open: the calibration engine and its bench are not built yet
+     - row ``logic_bench`` (no failure, with codes in their own row and in the next); faults
+       ``cal_label_own_config`` and ``cal_gain1_shift`` caught by it (555 and 563 failures)
    * - R5
      - With SEL low and phi_cal off, the sink alone pulled the column to 0 V and the comparator input below
        ground.
@@ -63,7 +63,8 @@ First review
      - serious
      - One transient per decision sample (one auto-zero, then a staircase with a strobe each step), and the
        averaging of calibration rows moved to the model.
-     - ``threshold`` runs one transient of 7.25 us per sample; ``make test`` in CI took 777 s on 8 cores
+     - ``threshold`` runs one transient of 7.25 us per sample; the calibration bench runs each level once a
+       column and leaves the 8 rows of a pass to the engine; ``make test`` in CI took 1,371 s on 8 cores
    * - R7
      - A constant-gm bias gives about 1.4 times less current at ss_cold, so bandwidth and reset-loop phase
        margin were not both reachable.
@@ -90,7 +91,8 @@ First review
      - The sink current flowing through the vcal gate makes the 60 mV calibration step column-dependent.
      - minor
      - The sink gate is pulled to vss while phi_cal is high.
-     - row ``sink_off_in_calibration`` (0.98 nA); the calibration bench is open
+     - row ``sink_off_in_calibration`` (0.98 nA); the ``calibration`` bench measures every column's step
+       on transistors (60.000 mV at the column) before the engine reads it
    * - R12
      - The S/H needed three ordered edges from one phase.
      - minor
@@ -100,7 +102,8 @@ First review
      - A zero or negative measured step gave a gain coefficient near 4 or garbage.
      - minor
      - A coefficient outside 0.75 to 1.25 is set to 1 and the column flagged. Results saturate.
-     - open: the calibration engine is not built yet
+     - row ``logic_bench``, with a stuck column, a column that the step never reaches, columns out of range
+       at both gains, overrange codes and codes below the offset
    * - R14
      - The decision window's total matched neither the linear nor the root-sum-square sum of its parts.
      - minor
@@ -145,7 +148,8 @@ Second review
      - serious
      - The calibration configuration is latched with the gain bit when phi_sh falls and returned to the
        engine beside each code, in place of a fixed one-row delay.
-     - open: the calibration engine is not built yet; the rule stands in its pending row
+     - row ``logic_bench`` with codes in their own row and in the next; fault ``cal_label_own_config``,
+       which labels codes by the engine's own configuration, is caught by it
 
 Review of the first cut
 -----------------------
@@ -227,4 +231,4 @@ mismatch seeds on the whole readout and a cold power-up.
      - minor
      - Reported, because the limit is at the typical corner.
      - row ``power`` (364 uW at tt); the crossing runs give 306 and 454 uW at tt with high and low
-       resistors. The datasheet is not written yet.
+       resistors, and the datasheet gives the spread

@@ -123,15 +123,15 @@ def table(configs, runs, commit):
             cells = [cell(per_corner[corner]) if corner in per_corner else "" for corner in CORNERS]
             least = min(margin(row, [v for v, _ in per_corner[c]]) for c in per_corner)
             about = row.get("about", name)
-            if row.get("stretch"):
+            if row.get("stretch") and "stretch" not in about:
                 about += " (stretch)"
             if row.get("statistic"):
-                about += f", {row['statistic']} of {row['samples']} samples"
-            elif row.get("samples"):
-                about += f", each of {row['samples']} samples"
+                about += f", {row['samples']} mismatch samples"
+            elif row.get("samples") and "samples" not in about:
+                about += f", each of {row['samples']} mismatch samples"
             unit = f" {row['unit']}" if row.get("unit") else ""
             lines += [f"   * - {about} (``{name}``)", f"     - {limit_text(row)}",
-                      f"     - {view}"] + [f"     - {text}" for text in cells] + \
+                      f"     - {view}"] + [f"     - {text}".rstrip() for text in cells] + \
                      [f"     - {number(least)}{unit}"]
     lines.append("")
     return "\n".join(lines)

@@ -20,17 +20,23 @@ transferred. Figures are referred to the column line, where full scale is 0.6 V.
 
 The whole circuit is hand-written SPICE on the PDK's devices, one block a file in `analog/`. The CDS
 amplifier's two cells, the OTA and the capacitor array with its switches, are also drawn in Magic by
-`layout/cds_amp.tcl`, and every bench that uses them simulates their extracted layout. The calibration
-engine, the real-number model and the datasheet are not built yet and are listed in `signoff/pending`.
+`layout/cds_amp.tcl`, and every bench that uses them simulates their extracted layout. A calibration
+engine in SystemVerilog (`rtl/`) measures each column's offset and gain at both gains and corrects every
+sample into a 15-bit word, and it is taken through the stock OpenROAD flow for sky130hd (`flow/`). A
+real-number model of the column (`model/`), with its parameters fitted from block runs at each corner,
+is compared with the transistors and carries the calibration of mismatched columns. The datasheet is
+`doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on a clean clone at commit deee233
-(2026-12-23). The CI run of 2682b3d, which since changes only comments and documents, printed the
-same values. They are read from `build/signoff/column/spec/values.csv` and, for the drawn cells,
-`build/signoff/cds_amp/spec/values.csv`. The view column says what was simulated. "Extracted" means
-that the OTA and the capacitor array with its switches were simulated from their extracted layout (C
-only, Magic), with the bias, sink, comparator and S/H on their schematics. Signoff's own column table
+Every figure below comes from the CI run of `make test` on a clean clone at commit 5c18a9e
+(2026-12-23), in which `signoff run` ended `SIGNOFF PASS` on both configurations. They are read from
+`build/signoff/column/spec/values.csv` and, for the drawn cells, `build/signoff/cds_amp/spec/values.csv`.
+The datasheet (`doc/datasheet.rst`) gives every row with its margin. The view column says what was
+simulated. "Extracted" means that the OTA and the capacitor array with its switches were simulated from
+their extracted layout (C only, Magic), with the bias, sink, comparator and S/H on their schematics.
+"Model" means the real-number model with parameters fitted at the corner from runs on that view, and
+"RTL" and "routed" the engine in Icarus and after the OpenROAD flow. Signoff's own column table
 labels those rows "schematic" because the bench still holds schematic blocks, while the `cds_amp` table
 labels its two rows "layout". The noise figure is a `.noise` estimate with sampled kT/C added, at
 105 C, integrated from 10 Hz with the weighting of the real sampling instants, because ngspice has no
@@ -57,6 +63,13 @@ periodic noise analysis. The stretch noise row (90 uV) is missed at every corner
 | least held gate in overrange (`held_gate_floor`) | -0.1 V | extracted | -0.029 V | -0.054 V | 0.059 V |
 | least comparator input in overrange (`comparator_input_floor`) | -0.1 V | extracted | 0.49 V | 0.56 V | 0.39 V |
 | gain-8 offset over 8 less gain-1 offset, change over reset 1.45 to 1.9 V | -0.5 to 0.5 mV | extracted | -4.7 uV | -4.8 uV | -4.8 uV |
+| model against the transistors, gain-8 transfer at 9 levels (`model_match`) | 1 mV | model | 0.294 mV | 0.042 mV | 0.180 mV |
+| discontinuity at the gain switch after correction, worst of 10 mismatched columns | 1 mV | model | 0.092 mV | 0.087 mV | 0.079 mV |
+| corrected offset spread, rms of 10 mismatched columns (stretch) | 100 uV | model | 7.9 uV | 9.2 uV | 9.1 uV |
+| self-checking bench failures of the engine (`logic_bench`) | 0 | RTL | 0 | | |
+| engine outputs unknown after reset (`logic_reset`) | 0 | RTL | 0 | | |
+| worst setup and hold slack, slow and fast corners, 5% derate | 0 ns | routed | 1.84 ns setup, 0.12 ns hold | | |
+| detailed-route DRC and antenna violations | 0 | routed | 0 and 0 | | |
 
 The drawn cells pass DRC (Magic and the PDK's KLayout deck) and LVS in `signoff run
 signoff/cds_amp.toml`, which also holds the gain-8 gain (7.9692, 7.9710 and 7.9625 V/V) and the
@@ -74,17 +87,23 @@ The wiring capacitance includes about 9.8 fF a capacitor unit and 44 fF on the O
 that Magic counts between the top-plate metal and the bottom plate (summed from `signoff extract` of the
 cells), as `doc/design_notes.rst` explains.
 
-The model, calibration and logic rows are not measured yet and stand in `signoff/pending`. Two planted
-faults are caught: the S/H attenuation capacitor left out (`tests/faults/sh_attenuator_missing.patch`) by
-the `sh_full_scale` row, and one input capacitor unit of the array plan named as a 7C unit
-(`tests/faults/cin_unit_on_p7.patch`) by LVS.
+Five planted faults are caught in the same run:
+
+| fault | slip | caught by |
+|---|---|---|
+| `sh_attenuator_missing` | the S/H attenuation capacitor left out | `sh_full_scale` (618 mV at every corner) |
+| `sh_load_narrow` | the S/H follower loads drawn 2 um wide, so the held output settles into the read window | `model_match` (1.50 mV at ss_cold, 0.61 mV at ff_hot) |
+| `cin_unit_on_p7` | one input capacitor unit of the array plan named as a 7C unit | LVS of the drawn array |
+| `cal_gain1_shift` | gain-1 results shifted left by 2 bits in place of 3 | `logic_bench` (563 failures) |
+| `cal_label_own_config` | calibration codes labelled by the engine's own configuration, not the one returned with them | `logic_bench` (555 failures) |
 
 The configuration also holds rows of the project's own for the review findings (`doc/design_review.rst`).
 In the same run the least zero-input ADC code is 235 and the greatest gain-8 code 2906, the column never
 falls below 0.45 V, and the S/H maps 605 mV to at most 514 mV over a 28 to 29 mV pedestal. The CI run
-took 777 s for `make test` on 8 cores. Outside CI, the crossing runs (`make crossings` at commit
-deee233, with the amplifier extracted) read every row without error, and miss the hold flatness at one
-crossing and the power limit at two, as the design notes record. Column power at tt moves from 306 to
+took 1,371 s for `make test` on 8 cores, of which the engine's flow took 771 s on two threads. Outside
+CI, the crossing runs (`make crossings` at commit deee233, with the amplifier extracted) read every row
+without error, and miss the hold flatness at one crossing and the power limit at two, as the design
+notes record. Column power at tt moves from 306 to
 454 uW as the resistors go from high to low in those runs, and the CI run's readout prints 263 uW at
 ss_cold and 525 uW at ff_hot; the power row is judged at tt only.
 
@@ -93,7 +112,10 @@ ss_cold and 525 uW at ff_hot; the power row is judged at tt only.
 The project is signed off by `signoff`, which must be installed (it is on the design machines, with
 ngspice 45 and the sky130A PDK under `$PDK_ROOT`). Magic 8.3 draws the layout, with the PDK's
 `sky130A.magicrc`. The measurement scripts need Python 3 with NumPy, and the layout picture needs
-KLayout's Python module (`$PYTHON_EXE`).
+KLayout's Python module (`$PYTHON_EXE`). The engine and the model run in Icarus Verilog 13, and the
+engine's flow needs Yosys with its built-in `read_slang`, OpenROAD and the OpenROAD flow scripts under
+`$FLOW_HOME`. The flow's constraints source signoff's own SDC helpers from `/opt/signoff`. The datasheet
+plots need matplotlib, which `make plots` installs when it is missing.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
@@ -107,6 +129,10 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 | `make readout` | the whole-column readout at the typical corner, printing every row and figure |
 | `make area` | capacitor area of the column's netlists, per block (`scripts/cap_area.py`) |
 | `make crossings` | each block's shortest bench at six crossing corners, outside CI, summarised in `build/crossings/summary.txt` |
+| `make plots` | reruns the `inl`, `settle`, `noise` and `calibration` benches at one corner each and redraws the datasheet plots in `doc/plots` (`scripts/datasheet_plots.py`) |
+| `make datasheet-table COMMIT=X RUNS=DIR` | writes the datasheet's specification table, `doc/datasheet_rows.rst`, from the values of a signoff run of commit X (`scripts/datasheet_table.py`) |
+| `flow/cal_flow.sh` | the calibration engine through the OpenROAD flow into `build/flow`, printing slack and violations (`flow/README.md`) |
+| `benches/cal_logic.sh bench` or `reset` | the engine's self-checking bench or its reset test in Icarus |
 | `scripts/bench_times.sh CORNER` | CPU seconds of each bench at one corner, one thread |
 
 ## Blocks
@@ -121,6 +147,15 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 | sample and hold | `analog/sample_hold.spice` | in vhr vsh vped phi_sh phi_shd g8 out out_ref gain8 ib vdd vss |
 | bias | `analog/bias.spice` | vbn vbc ib_ota ib_cmp ib_sh vdd vss |
 | column | `analog/column.spice` | the five blocks connected, included by the benches |
+
+| part | file | what it is |
+|---|---|---|
+| calibration engine | `rtl/cal_engine.sv`, `rtl/cal_divider.sv` | synthesisable SystemVerilog, one instance per ADC channel of 16 columns, ports in the datasheet |
+| column model | `model/column_model.sv` | real-number model of the column, row by row, with the gain bit and the latched configuration |
+| ADC model | `model/adc_model.sv` | 12-bit quantizer over 0.6 V, part of the benches and the model, not of the IP |
+| model bench | `model/model_bench.py`, `model/fit.py`, `model/decks/`, `model/model_transfer_tb.sv` | block runs, parameter fits and the model against the transistors |
+| calibration bench | `model/calibration_bench.py`, `model/calibration_tb.sv` | calibration rows on a transistor column, the engine's RTL, and the model across the gain switch |
+| engine flow | `flow/` | stock OpenROAD flow for sky130hd at slow and fast corners |
 
 Each `ib` port takes 5 uA at typical from the bias block into a diode-connected nfet of the block's own.
 The sink carries 15 uA at typical. Its current device's gate is sampled from vbn while phi_bs is high
@@ -189,12 +224,21 @@ of its row to 4.2 us of the next.
 | `sample_hold_block` | S/H gain, pedestal, INL, droop, leakage, follower headroom | 76.2 us | 4.0 s |
 | `column_sink_block` | sink current, headroom, vcal gate resistance, recovery | 8 us and a DC sweep | 16.1 s |
 | `comparator_block` | gain-bit sequence, kickback, decision time | 40 us | 15.9 s |
+| `model` (command) | error_mv and the fitted parameters | OTA open loop, S/H sweep of 92 us, comparator staircase, calibration rows of 44.2 us, pixel transfer of 84.2 us, then Icarus | 76 s |
+| `calibration` (command) | discontinuity_mv, residual_offset_uv, codes and coefficients | OTA open loop, S/H sweep, comparator staircase and calibration rows a mismatch sample, then Icarus | 41 s a sample |
+| `cal_bench` (command) | failures | Icarus, engine and 16 model columns | 1 s |
+| `cal_reset` (command) | unknown_outputs | Icarus, engine alone | 0.4 s |
+| `cal_flow` (command) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations | OpenROAD flow on two threads | 12 min wall, 21 min CPU |
 
 CPU times are from `scripts/bench_times.sh tt` at commit 9d8a1c1 (one thread each, signoff's own
-start-up included; `settle` runs three temperatures at tt).
+start-up included; `settle` runs three temperatures at tt). The `model` and `calibration` times are
+the sums of their ngspice runs as their progress lines in the CI run of 5c18a9e print them, the Icarus
+benches' times are those of `benches/cal_logic.sh` alone, and the flow's are from a run of
+`flow/cal_flow.sh` with nothing beside it.
 
 ## Documents
 
+- `doc/datasheet.rst`: the column and its engine for users, with every row per corner.
 - `doc/design_review.rst`: the reviews of the plan and of the first cut, with the run that covers each
   finding.
 - `doc/design_notes.rst`: departures from the plan, each design failure met with its cause and fix, and
