@@ -40,7 +40,7 @@ their extracted layout (C only, Magic), with the bias, sink, comparator and S/H 
 labels those rows "schematic" because the bench still holds schematic blocks, while the `cds_amp` table
 labels its two rows "layout". The noise figure is a `.noise` estimate with sampled kT/C added, at
 105 C, integrated from 10 Hz with the weighting of the real sampling instants, because ngspice has no
-periodic noise analysis. The stretch noise row (90 uV) is missed at every corner and gates nothing.
+periodic noise analysis. The stretch noise row (`noise_stretch`, 90 uV) is missed at every corner and gates nothing.
 
 | row | limit | view | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -70,10 +70,26 @@ periodic noise analysis. The stretch noise row (90 uV) is missed at every corner
 | engine outputs unknown after reset (`logic_reset`) | 0 | RTL | 0 | | |
 | worst setup and hold slack, slow and fast corners, 5% derate | 0 ns | routed | 1.84 ns setup, 0.12 ns hold | | |
 | detailed-route DRC and antenna violations | 0 | routed | 0 and 0 | | |
+| whole-column reads in error at the typical corner alone (`readout_typical`) | 0 | extracted | 0 | | |
+| least zero-input ADC code (`adc_window_zero`) | at least 1 | extracted | 243 | 235 | 251 |
+| greatest gain-8 ADC code (`adc_window_top`) | at most 4094 | extracted | 2897 | 2888 | 2906 |
+| least column voltage over consecutive rows, overrange included (`column_floor`) | at least 0.3 V | extracted | 0.557 V | 0.448 V | 0.630 V |
+| S/H output for 605 mV at its input (`sh_full_scale`) | 580 mV | schematic | 513.1 mV | 512.2 mV | 514.0 mV |
+| S/H pedestal (`sh_pedestal`) | 15 to 45 mV | schematic | 28.5 mV | 28.2 mV | 28.9 mV |
+| least S/H follower source-drain voltage, tracking (`sh_follower_headroom`) | at least 200 mV | schematic | 900 mV | 936 mV | 940 mV |
+| the same, holding (`sh_follower_headroom_hold`) | at least 200 mV | schematic | 850 mV | 939 mV | 760 mV |
+| hold-node leakage (`sh_leakage`) | 15 pA | schematic | 0.81 pA | 0.64 pA | 2.75 pA |
+| gain bit held with its sample, errors (`sh_bit_latch`) | 0 | schematic | 0 | 0 | 0 |
+| sink current through the vcal gate in calibration rows (`sink_off_in_calibration`) | 10 nA | schematic | 0.019 nA | 0.012 nA | 0.98 nA |
+| vcal gate on-resistance over 0.75 to 1.95 V (`column_switch_resistance`) | 3 kOhm | schematic | 0.46 kOhm | 0.95 kOhm | 0.31 kOhm |
+| sink current back within 1% after a calibration row (`sink_recovery`) | 500 ns | schematic | 223 ns | 298 ns | 160 ns |
+| gain-bit sequence errors through dark, overrange, recovery and overrides (`comparator_sequence`) | 0 | schematic | 0 | 0 | 0 |
+| column disturbance at the strobe (`comparator_kickback`) | 1 mV | schematic | 0.077 mV | 0.068 mV | 0.079 mV |
 
 The drawn cells pass DRC (Magic and the PDK's KLayout deck) and LVS in `signoff run
 signoff/cds_amp.toml`, which also holds the gain-8 gain (7.9692, 7.9710 and 7.9625 V/V) and the
-settling (608 and 725 ns at ss_cold) as rows of its own, labelled as simulated on the layout.
+settling (608 and 725 ns at ss_cold) as rows of its own (`gain8_drawn`, `settling_drawn`), labelled
+as simulated on the layout.
 
 | cell | area | wiring capacitance (extracted) |
 |---|---|---|
