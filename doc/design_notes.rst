@@ -302,8 +302,8 @@ Model offsets taken on a stiff column source
    0.29 mV.
 
 Calibration sum update too slow for 50 MHz
-   In a trial of the stock flow through placement, at the slow corner with estimated wiring, the first
-   engine missed the 20 ns period by 1.5 ns. Pipeline stages were added, and the same trial then left
+   In a trial of the stock flow through placement, run by hand outside ``flow/cal_flow.sh`` and not
+   kept, the first engine missed the 20 ns period by 1.5 ns at the slow corner with estimated wiring. Pipeline stages were added, and the same trial then left
    2.1 ns of setup slack, with the worst path on the update of a column's calibration sum. The slack
    that counts comes from the routed flow in CI.
 

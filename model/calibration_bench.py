@@ -76,6 +76,15 @@ def corrected_figures(words, threshold):
     return jump, offset
 
 
+def check_coefficients(flag8, flag1):
+    """A flagged gain leaves k at 1, and since the S/H scales both gains alike the jump at the
+    switch can still look small, so a flag fails the column outright."""
+    flagged = [gain for gain, flag in ((8, flag8), (1, flag1)) if flag]
+    if flagged:
+        raise fit.FitError("the engine flagged the measured step at gain "
+                           + " and ".join(str(gain) for gain in flagged))
+
+
 def run_engine(env, parameters, rows, steps):
     folder = env["SIGNOFF_DIR"]
     with open(os.path.join(folder, "column_parameters.svh"), "w") as handle:
@@ -127,6 +136,7 @@ def main():
     if len(coefficients) != COLUMNS or len({tuple(c[1:]) for c in coefficients}) != 1:
         raise fit.FitError("the sixteen columns, calibrated alike, hold unlike coefficients")
     _, offset8, offset1, k8, k1, flag8, flag1 = coefficients[0]
+    check_coefficients(flag8, flag1)
     words = [values[1:] for values in found.get("corrected", [])]
     jump, offset = corrected_figures(words, threshold)
 

@@ -66,6 +66,17 @@ class Figures(unittest.TestCase):
             bench.corrected_figures(corrected()[:30], THRESHOLD)
 
 
+class Coefficients(unittest.TestCase):
+    def test_unflagged_passes(self):
+        bench.check_coefficients(0, 0)
+
+    def test_either_flag_fails(self):
+        with self.assertRaises(fit.FitError):
+            bench.check_coefficients(1, 0)
+        with self.assertRaises(fit.FitError):
+            bench.check_coefficients(0, 1)
+
+
 class Rows(unittest.TestCase):
     OFFSET = {8: 0.0086, 1: 0.0013}
     GAIN = {8: 7.97, 1: 0.999}

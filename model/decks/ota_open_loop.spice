@@ -15,12 +15,15 @@ Rref vref_d vref 1k
 Xloop vref sum out ib_ota vdd 0 ota
 Rloop out sum 1G
 Cloop sum 0 1
+* 1 pF stands for the array's output plates and the S/H input that out_cds drives
 Cload out 0 1p
 
 * open loop for the swing, input offset from a second source
 * The inputs sit 20 mV apart at most, so out rails at both ends of the sweep.
-Vin_p inp_open 0 0.75
-Vin_d inn_open inp_open 0
+Vin_p inp_d 0 0.75
+Vin_d inn_d inp_d 0
+Rin_p inp_d inp_open 1k
+Rin_n inn_d inn_open 1k
 Xopen inp_open inn_open out_open ib_open vdd 0 ota
 Xbias_open vbn_o vbc_o ib_open ib_cmp_o ib_sh_o vdd 0 bias
 XMlc_o ib_cmp_o ib_cmp_o 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
