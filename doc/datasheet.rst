@@ -18,6 +18,8 @@ figures.
 
 Every figure below comes from the CI run of ``make test`` on a clean clone at commit 5c18a9e
 (2026-12-23), which ended ``SIGNOFF PASS`` on both configurations, unless its text names another run.
+The CI run of 926b0e7, whose benches differ only in a stricter calibration check and 1 kOhm on the OTA
+deck's open-loop inputs, printed exactly the same values.
 The specification table is generated from that run's values by ``scripts/datasheet_table.py``. The
 plots were drawn by ``make plots`` (``scripts/datasheet_plots.py``) on the circuits and benches of commit
 29a638f, which are those of 5c18a9e.
@@ -144,7 +146,8 @@ Pins
      - 3.135 to 3.465 V pixel and column-line supply
    * - col
      - input
-     - column line from the pixel array, reset level 1.45 to 1.9 V, 0.6 V full scale below it
+     - column line from the pixel array, 0.6 V full scale below the reset level, which the bench pixel
+       sets at 1.44 to 1.59 V over the corners (``readout``)
    * - vcal
      - input
      - calibration level near 1.6 V, switched onto col while phi_cal is high
@@ -171,7 +174,7 @@ Pins
      - vdd level, override of the gain bit in calibration rows
    * - out, out_ref
      - output
-     - 0.3 to 1.4 V, each driving 1.5 pF of ADC bus; the ADC converts out_ref - out
+     - each driving 1.5 pF of ADC bus, planned within 0.3 to 1.4 V; the ADC converts out_ref - out
    * - gain8
      - output
      - vdd level, gain bit held with the sample

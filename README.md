@@ -30,7 +30,9 @@ is compared with the transistors and carries the calibration of mismatched colum
 ## Results
 
 Every figure below comes from the CI run of `make test` on a clean clone at commit 5c18a9e
-(2026-12-23), in which `signoff run` ended `SIGNOFF PASS` on both configurations. They are read from
+(2026-12-23), in which `signoff run` ended `SIGNOFF PASS` on both configurations. The CI run of
+926b0e7, which adds the calibration bench's refusal of a flagged column and 1 kOhm on the OTA deck's
+open-loop inputs, printed exactly the same values in both configurations. They are read from
 `build/signoff/column/spec/values.csv` and, for the drawn cells, `build/signoff/cds_amp/spec/values.csv`.
 The datasheet (`doc/datasheet.rst`) gives every row with its margin. The view column says what was
 simulated. "Extracted" means that the OTA and the capacitor array with its switches were simulated from
@@ -116,7 +118,8 @@ Five planted faults are caught in the same run:
 The configuration also holds rows of the project's own for the review findings (`doc/design_review.rst`).
 In the same run the least zero-input ADC code is 235 and the greatest gain-8 code 2906, the column never
 falls below 0.45 V, and the S/H maps 605 mV to at most 514 mV over a 28 to 29 mV pedestal. The CI run
-took 1,371 s for `make test` on 8 cores, of which the engine's flow took 771 s on two threads. Outside
+took 1,371 s for `make test` on 8 cores, of which the engine's flow took 771 s on two threads (1,455 s
+and 817 s in the run of 926b0e7). Outside
 CI, the crossing runs (`make crossings` at commit deee233, with the amplifier extracted) read every row
 without error, and miss the hold flatness at one crossing and the power limit at two, as the design
 notes record. Column power at tt moves from 306 to
