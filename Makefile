@@ -54,3 +54,8 @@ RUNS ?= build/signoff
 datasheet-table:
 	@test -n "$(COMMIT)" || { echo "give COMMIT, the commit of the run in $(RUNS)"; exit 1; }
 	python3 scripts/datasheet_table.py --commit $(COMMIT) --runs $(RUNS)
+
+# sub-millivolt rows at the benches' reltol and ten times tighter, outside CI
+.PHONY: tolerance
+tolerance: layout
+	python3 scripts/tolerance.py

@@ -3,11 +3,11 @@
 .include analog/cds_amp.spice
 
 .subckt column col vcal phi_cal phi_cal_b phi_bs phi_s phi_s_b phi_r phi_az phi_g clk force_g1
-+ force_g8 phi_sh phi_shd vref vthr vhr vsh vped out_cds g8 out out_ref gain8 vdd vss vpix
++ force_g8 phi_sh phi_shd vref vthr vhr vsh vped out_cds g8 out out_ref gain8 pd trim1 trim0 vdd vss vpix
 
 * bias and column sink
-Xbias vbn vbc ib_ota ib_cmp ib_sh vdd vss bias
-Xsink col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix vss column_sink
+Xbias vbn vbc ib_ota ib_cmp ib_sh pd trim1 trim0 vdd vss bias
+Xsink col vcal phi_cal phi_cal_b phi_bs pd vbn vbc vpix vss column_sink
 
 * CDS amplifier and gain decision
 Xcds col vref phi_s phi_s_b phi_r phi_az phi_g g8 out_cds ib_ota vdd vss vpix cds_amp

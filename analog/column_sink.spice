@@ -1,6 +1,6 @@
 * column current sink and calibration gate
 
-.subckt column_sink col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix vss
+.subckt column_sink col vcal phi_cal phi_cal_b phi_bs pd vbn vbc vpix vss
 
 * cascode, six units of the bias stack, long for output resistance at -40 C
 * Its gate, not the current device's, is pulled to vss while phi_cal is high, so the held
@@ -36,6 +36,11 @@ XRd degen vss vss sky130_fd_pr__res_high_po_0p35 l=20
 * samples, so the bias block's noise is frozen and cancels. A filter would pass it below its pole.
 * Minimum switch, long for little leakage from the held gate.
 XMbs vbn phi_bs sink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* standby, sink and cascode gates to vss
+* Long like the sample switch, because it holds the sampled gate's leakage down at 105 C.
+XMoffs sink pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMoffc cgate pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * hold capacitor, thin-oxide gate in inversion at about 1.2 V, 0.2 pF beside the sink's own gates
 XMch vss sink vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58

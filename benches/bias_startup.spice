@@ -9,14 +9,14 @@ Vdd vdd 0 pwl(0 0 {ramp} {vdd} {ramp + tail} {vdd})
 Vpix vpix 0 pwl(0 0 {ramp} {vpix} {ramp + tail} {vpix})
 
 * bias with diode loads in place of the blocks it feeds
-Xbias vbn vbc ib_ota ib_cmp ib_sh vdd 0 bias
+Xbias vbn vbc ib_ota ib_cmp ib_sh 0 vdd 0 vdd 0 bias
 Vprobe ib_ota ota_load 0
 XMlo ota_load ota_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlc ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMls ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * column sink on vbn and vbc, in a pixel row
-Xsink col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix 0 column_sink
+Xsink col vcal phi_cal phi_cal_b phi_bs 0 vbn vbc vpix 0 column_sink
 
 * column line and vcal near 1.6 V through 1 kOhm
 * The line rises with the supply, as a pixel follower on vpix would.

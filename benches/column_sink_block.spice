@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vpix vpix 0 {vpix}
 
 * bias with diode loads in place of the blocks it feeds
-Xbias vbn vbc ib_ota ib_cmp ib_sh vdd 0 bias
+Xbias vbn vbc ib_ota ib_cmp ib_sh 0 vdd 0 vdd 0 bias
 XMlo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlc ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMls ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,17 +26,17 @@ Rbs bs_src phi_bs 1k
 Vcol sweep 0 1.2
 
 * sink in a pixel row
-Xrow col_row vcal_row phi_off phib_off phi_bs vbn vbc vpix 0 column_sink
+Xrow col_row vcal_row phi_off phib_off phi_bs 0 vbn vbc vpix 0 column_sink
 Vrow sweep col_row 0
 Rcal_row vcal_row 0 1k
 
 * calibration row, vcal equal to the column
-Xcal col_cal vcal_cal phi_on phib_on phi_bs vbn vbc vpix 0 column_sink
+Xcal col_cal vcal_cal phi_on phib_on phi_bs 0 vbn vbc vpix 0 column_sink
 Vcal_col sweep col_cal 0
 Vcal_cal sweep vcal_cal 0
 
 * calibration row, vcal 10 mV above the column
-Xtg col_tg vcal_tg phi_on phib_on phi_bs vbn vbc vpix 0 column_sink
+Xtg col_tg vcal_tg phi_on phib_on phi_bs 0 vbn vbc vpix 0 column_sink
 Vtg_col sweep col_tg 0
 Vtg_step step sweep 10m
 Vtg_cal step vcal_tg 0
@@ -49,7 +49,7 @@ Rstep_off step_off phib_step 1k
 Vhold hold 0 1.2
 Rhold_col hold col_step 1k
 Rhold_cal hold vcal_step 1k
-Xstep col_step vcal_step phi_step phib_step phi_bs vbn vbc vpix 0 column_sink
+Xstep col_step vcal_step phi_step phib_step phi_bs 0 vbn vbc vpix 0 column_sink
 
 .control
 echo "stepping phi_cal on a fourth sink"

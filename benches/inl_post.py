@@ -9,6 +9,9 @@ import readout_post as readout
 
 FULL_SCALE = 0.6
 LEVELS = 9
+# least top level a gain must reach at the column: 3 mV under the 63 mV gain decision, and 10 mV
+# under full scale
+REACH = {"g8": 0.063 - 0.003, "g1": 0.590}
 
 
 def best_fit_inl(steps, held):
@@ -36,10 +39,23 @@ def figures(waves, gain8_rows, gain1_rows):
                 record["row"], int(record["gain8"]), record["step"] * 1e3, record["held"] * 1e3))
             if record["gain8"] != forced:
                 raise readout.ReadoutError(f"row {record['row']} did not take its forced gain")
-        inl, slope = best_fit_inl([r["step"] for r in chosen], [r["held"] for r in chosen])
+        steps = [r["step"] for r in chosen]
+        top = reached(steps, REACH[name], name)
+        inl, slope = best_fit_inl(steps, [r["held"] for r in chosen])
         values[f"inl_{name}_pct"] = inl
         values[f"slope_{name}"] = slope
+        values[f"inl_{name}_top_mv"] = top * 1e3
     return lines, values
+
+
+def reached(steps, end, name):
+    """Largest column step of one gain's levels, which must reach end."""
+    top = float(np.max(steps))
+    # round to 1 uV so that a level on the end counts as reaching it
+    if round(top, 6) < round(end, 6):
+        raise readout.ReadoutError(f"{name} levels reach {top * 1e3:.3f} mV at the column, "
+                                   f"short of {end * 1e3:.1f} mV")
+    return top
 
 
 def main(argv):

@@ -76,8 +76,8 @@ Vfd fd_level 0 {vpix-0.1}
 Rfd xpixel.fd fd_level 1g ac=1e15 noisy=0
 
 * column as in column.spice, with the CDS amplifier opened up
-Xbias vbn vbc ib_ota ib_cmp ib_sh vdd 0 bias
-Xsink col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix 0 column_sink
+Xbias vbn vbc ib_ota ib_cmp ib_sh 0 vdd 0 vdd 0 bias
+Xsink col vcal phi_cal phi_cal_b phi_bs 0 vbn vbc vpix 0 column_sink
 
 * The sink gate is held through the row, so it takes its DC level through a noiseless path.
 Rsinkgate vbn xsink.sink 1g ac=1e15 noisy=0

@@ -25,7 +25,7 @@ Rphig phi_g_d phi_g 1k
 Rg8 g8_d g8 1k
 
 * bias, with the comparator's reference input as a diode load
-Xbias vbn vbc ib ib_cmp ib_sh vdd vss bias
+Xbias vbn vbc ib ib_cmp ib_sh vss vdd vss vdd vss bias
 XMcmp ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * pixel on its reset level, column line, sink stand-in
@@ -45,7 +45,7 @@ Rphical phi_cal_d phi_cal 1k
 Rphicalb phi_cal_b_d phi_cal_b 1k
 Vphibs phi_bs_d vss 0
 Rphibs phi_bs_d phi_bs 1k
-Xsink col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix vss column_sink
+Xsink col vcal phi_cal phi_cal_b phi_bs vss vbn vbc vpix vss column_sink
 Rsinkgate vbn xsink.sink 1g
 
 * amplifier with the loop broken at the OTA output
@@ -74,7 +74,7 @@ XCbusref out_ref vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 .subckt open_loop vdd vss params: level=0.75
 Vref vref_d vss 0.75 ac 1
 Rref vref_d vref 1k
-Xbias vbn vbc ib ib_cmp ib_sh vdd vss bias
+Xbias vbn vbc ib ib_cmp ib_sh vss vdd vss vdd vss bias
 XMcmp ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMsh ib_sh ib_sh vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XOTA vref inn out ib vdd vss ota

@@ -2,12 +2,16 @@ Sample and hold testbench
 
 .options reltol=1e-4
 
-* supplies
-Vdd vdd 0 {vdd}
+* supplies, with 10 mV steps for the supply runs at the end
+* Both step edges are present in every run, at zero amplitude where unused, so that the runs
+* share their time points up to the step.
+.param step_track=0 step_hold=0
+Vdd vdd 0 pwl(0 {vdd} 12.8u {vdd} 12.802u {vdd + step_track} 14.4u {vdd + step_track}
++ 14.402u {vdd + step_track + step_hold})
 Vdd_sh vdd vdd_sh 0
 
 * bias with diode loads in place of the other blocks it feeds
-Xbias vbn vbc ib_ota ib_cmp ib_sh vdd 0 bias
+Xbias vbn vbc ib_ota ib_cmp ib_sh 0 vdd 0 vdd 0 bias
 XMlo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlc ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -16,9 +20,10 @@ Vref_src ref_src 0 0.75
 Rref ref_src vref 1k
 Vhr_src hr_src 0 0.75
 Rhr hr_src vhr 1k
-Vsh_src sh_src 0 {vdd-1.0}
+* vsh and vped hang under vdd and follow it
+Vsh_src vdd sh_src 1.0
 Rsh sh_src vsh 1k
-Vped_src ped_src 0 {vdd-1.0+0.028}
+Vped_src vdd ped_src {1.0-0.028}
 Rped ped_src vped 1k
 
 * row phases, 8 us rows, 2 ns edges through 1 kOhm
@@ -86,7 +91,7 @@ let intercept = (sum_y - sh_gain * sum_x) / rows
 
 * residuals, droop, leakage, headroom and the gain bit row by row
 * The leakage is taken from the gate's slope once the outputs have settled, on the nominal
-* hold capacitance of 0.6 pF over the gain.
+* hold capacitance of 0.42 pF over the gain.
 echo "checking each row"
 let worst = 0
 let droop = 0
@@ -153,7 +158,7 @@ let pedestal_mv = intercept * 1e3
 let full_scale_mv = (intercept + sh_gain * 0.605) * 1e3
 let inl_pct = worst / 0.6 * 100
 let droop_uv = droop * 1e6
-let leak_pa = gate_slope * 0.6p / sh_gain * 1e12
+let leak_pa = gate_slope * 0.42p / sh_gain * 1e12
 let vsd_min_track_mv = vsd_track * 1e3
 let vsd_min_hold_mv = vsd_hold * 1e3
 let supply_ua = supply * 1e6
@@ -167,5 +172,50 @@ echo "vsd_min_track_mv = $&vsd_min_track_mv"
 echo "vsd_min_hold_mv = $&vsd_min_hold_mv"
 echo "latch_errors = $&latch_errors"
 echo "supply_ua = $&supply_ua"
+
+* supply steps in the second row, before and after its hold at 13.6 us
+* Each run is compared with one without a step on out_ref - out over the read window, 13.8 to
+* 20.2 us, at a tolerance ten times under the deck's. Both runs go onto a 5 ns grid, and the
+* vectors that outlive a run are kept in the constant plot.
+echo "supply steps of 10 mV while tracking and while holding"
+option reltol=1e-5
+setplot const
+let grid = 5n
+let first = floor(13.8u/grid + 0.5)
+let last = floor(20.2u/grid + 0.5)
+let worst_step = -1
+alterparam step_track = 0
+alterparam step_hold = 0
+reset
+tran 5n 20.2u 0 5n
+linearize v(out) v(out_ref)
+set quiet = $curplot
+if length(time) ne last + 1 or abs(time[first] - 13.8u) > grid/2
+  echo error: the interpolated grid does not cover the read window
+  quit 1
+end
+foreach name step_track step_hold
+  alterparam $name = 10m
+  reset
+  tran 5n 20.2u 0 5n
+  linearize v(out) v(out_ref)
+  if length(time) ne last + 1
+    echo error: the supply runs have different grids
+    quit 1
+  end
+  let change = (v(out_ref) - v(out)) - ({$quiet}.v(out_ref) - {$quiet}.v(out))
+  let window = change[first, last]
+  let largest = 1e6*vecmax(abs(window))
+  echo "step $name: largest $&largest uV over the read window"
+  if largest > worst_step
+    let worst_step = largest
+  end
+  alterparam $name = 0
+end
+if worst_step < 0
+  echo error: no supply run was measured
+  quit 1
+end
+echo "supply_step_uv = $&worst_step"
 .endc
 .end

@@ -11,7 +11,7 @@
 * outputs end in diodes like the blocks they feed.
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
-Xbias vbn vbc ib_ota ib ib_sh vddb 0 bias
+Xbias vbn vbc ib_ota ib ib_sh 0 vddb 0 vddb 0 bias
 XMlo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMls ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

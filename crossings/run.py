@@ -13,16 +13,33 @@ CONFIG = "crossings/column.toml"
 OUT = "build/crossings"
 BENCHES = ["readout", "settle", "comparator_block", "ota_loop", "column_sink_block",
            "sample_hold_block", "bias_startup"]
+# The trim pick runs where the passives pull the bias furthest, and nowhere else.
+ONLY_AT = {"trim": ["tt_rclow", "ss_cold"]}
 JOBS = 2
 
 FIGURE = re.compile(r"^[A-Za-z_]\w*=\S+$")
 UNMET_ROW = re.compile(r"^row (\S+), (?!met )(.*)$", re.M)
 
 
-def corners():
-    with open(os.path.join(ROOT, CONFIG), "rb") as handle:
+def corners(path=CONFIG):
+    with open(os.path.join(ROOT, path), "rb") as handle:
         config = tomllib.load(handle)
-    return [(corner["name"], corner["temp"]) for corner in config["corner"]]
+    return [(corner["name"], corner["temp"]) for corner in config.get("corner", [])]
+
+
+def included_corners():
+    """Corners of the files that the crossing configuration includes, CI's own among them."""
+    found = []
+    with open(os.path.join(ROOT, CONFIG), "rb") as handle:
+        pending = [tomllib.load(handle).get("include")]
+    while pending:
+        path = pending.pop()
+        if not path:
+            continue
+        found += corners(path)
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            pending.append(tomllib.load(handle).get("include"))
+    return found
 
 
 def parse(bench, corner, text, code):
@@ -72,9 +89,23 @@ def run(bench, corner, temp):
             "cpu": cpu, "log": log}
 
 
-def summary(results, corner_names):
+def plan(crossing, included=()):
+    """Bench, corner and temperature of every run, in the order they start."""
+    temps = dict(included)
+    temps.update(crossing)
+    jobs = [(bench, corner, temp) for corner, temp in crossing for bench in BENCHES]
+    for bench, names in ONLY_AT.items():
+        for corner in names:
+            if corner not in temps:
+                raise SystemExit(f"error: {bench} needs corner {corner}, missing from {CONFIG} and its includes")
+            jobs.append((bench, corner, temps[corner]))
+    return jobs
+
+
+def summary(results, all_corners):
     lines = [f"Crossing runs, signoff sim {CONFIG}, one thread a run", ""]
-    for bench in BENCHES:
+    for bench in BENCHES + list(ONLY_AT):
+        corner_names = ONLY_AT.get(bench, all_corners)
         runs = {item["corner"]: item for item in results if item["bench"] == bench}
         names = []
         for corner in corner_names:
@@ -104,7 +135,7 @@ def summary(results, corner_names):
 def main():
     os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
     crossing = corners()
-    jobs = [(bench, corner, temp) for corner, temp in crossing for bench in BENCHES]
+    jobs = plan(crossing, included_corners())
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
 

@@ -307,6 +307,27 @@ Calibration sum update too slow for 50 MHz
    2.1 ns of setup slack, with the worst path on the update of a column's calibration sum. The slack
    that counts comes from the routed flow in CI.
 
+Standby switches leaked into the bias
+   The first standby switches on vp, vn and the block-current outputs were 0.15 um long. Their leakage
+   at 105 C moved ib_ota at code 2 by -1.15% at ff_hot with pd low (``signoff sim`` of
+   ``bias_startup`` and of ``readout``, schematic). At 1 um long they move it by +0.13%.
+
+Bias trim stepped too little
+   The first trim segments were sized for a core current that goes as 1/R^2, and gave 0.86, 0.91 and
+   1.07 of code 2 for codes 0, 1 and 3. This core's current goes nearer 1/R^1.5 over the trim range,
+   and the resized segments give 0.82, 0.89 and 1.10 at every corner (``trim`` bench, schematic).
+
+Comparator latch balanced at the operating point
+   In an idle run with no strobe, the operating point can leave the comparator's SR latch balanced at
+   mid-supply, where it draws 161 uA at ff_hot. A strobe resolves it in every row, so only idle benches
+   see it: ``standby`` and ``trim`` set the latch with ``.ic`` before they measure a current.
+
+INL photocharge fit
+   A first fit of the INL photocharges, a quadratic through the origin over both fit points, left gain
+   1 at 593.1 mV at ss_cold, 1.9 mV under its aim of 595 mV, because the pixel's conversion gain bends
+   below 150 mV and not near the top. Each gain's current is now scaled by its own ratio of aim to
+   measured step, which lands within 0.6 mV of the aim at the three corners (``inl``, extracted).
+
 Crossing runs
 -------------
 

@@ -34,8 +34,8 @@ First review
      - serious
      - 7C is shorted onto the summing node when it leaves the feedback, so no charge moves and the output
        offset is the OTA offset at both gains.
-     - ``cds_gain`` prints the output offset at both gains (8.5 and 1.3 mV at tt); ``noise`` weights
-       each sampling event
+     - ``gain_offset_step`` prints the output offset at both gains at three reset levels (8.2 and 1.3 mV
+       at tt in the CI run of 7b8a54f); ``noise`` weights each sampling event
    * - R3
      - Zero signal sat at the bottom of the ADC window, and V_SG moved the window by 0.47 V over corners, so a
        column with a negative offset read code 0.

@@ -115,6 +115,9 @@ def run_engine(env, parameters, rows, steps):
 
 def main():
     env = model_bench.environment()
+
+    # run at reltol 1e-4, where the discontinuity moved by under a tenth of its limit from 1e-5
+    model_bench.OPTIONS = ".options reltol=1e-4"
     with open(os.path.join(env["SIGNOFF_DIR"], ".spiceinit"), "w") as handle:
         handle.write(model_bench.SPICEINIT.format(root=ROOT))
 

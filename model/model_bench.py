@@ -32,6 +32,13 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+# simulator tolerance of every deck
+# The model's error against the transistors moved by 0.29 mV between reltol 1e-4 and 1e-5, against a
+# 1 mV limit, so the model runs at 1e-5. The calibration bench's figures held at 1e-4 and it sets
+# its own.
+OPTIONS = ".options reltol=1e-5"
+
+
 def run_deck(env, name, body_path, wanted):
     """Run one deck of model/decks or benches with the corner's header and cells."""
     with open(body_path) as handle:
@@ -39,7 +46,7 @@ def run_deck(env, name, body_path, wanted):
     deck = os.path.join(env["SIGNOFF_DIR"], name + ".spice")
     with open(deck, "w") as handle:
         handle.write(f"{title}\n.include {env['SIGNOFF_HEADER']}\n"
-                     f".include {env['SIGNOFF_NETLIST']}\n.options reltol=1e-4\n{body}")
+                     f".include {env['SIGNOFF_NETLIST']}\n{OPTIONS}\n{body}")
     print(f"model: running {name}", flush=True)
     start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", deck], cwd=env["SIGNOFF_DIR"],

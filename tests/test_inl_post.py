@@ -69,6 +69,39 @@ class Sweep(unittest.TestCase):
         with self.assertRaises(readout.ReadoutError):
             inl.figures(waves, range(1, 10), range(10, 19))
 
+    def test_reached_ends(self):
+        waves = synthetic(steps=GAIN8 + GAIN1, gains=self.gains())
+        _, values = inl.figures(waves, range(1, 10), range(10, 19))
+        self.assertAlmostEqual(values["inl_g8_top_mv"], 70.0, places=3)
+        self.assertAlmostEqual(values["inl_g1_top_mv"], 600.0, places=3)
+
+    def test_top_is_the_largest_level_in_either_order(self):
+        waves = synthetic(steps=[0.0] + GAIN8[::-1] + GAIN1[::-1], gains=self.gains())
+        _, values = inl.figures(waves, range(1, 10), range(10, 19))
+        self.assertAlmostEqual(values["inl_g8_top_mv"], 70.0, places=3)
+        self.assertAlmostEqual(values["inl_g1_top_mv"], 600.0, places=3)
+
+    def test_gain8_short_of_the_decision_fails(self):
+        # 59 mV stops 4 mV under the 63 mV decision
+        short = [0.0] + list(np.linspace(0, 0.059, 9))
+        waves = synthetic(steps=short + GAIN1, gains=self.gains())
+        with self.assertRaises(readout.ReadoutError):
+            inl.figures(waves, range(1, 10), range(10, 19))
+
+    def test_gain1_short_of_full_scale_fails(self):
+        # 574 mV, where fixed photocharges stopped at ss_cold
+        short = list(np.linspace(0, 0.574, 9))
+        waves = synthetic(steps=GAIN8 + short, gains=self.gains())
+        with self.assertRaises(readout.ReadoutError):
+            inl.figures(waves, range(1, 10), range(10, 19))
+
+    def test_ends_just_reached(self):
+        waves = synthetic(steps=[0.0] + list(np.linspace(0, 0.060, 9))
+                          + list(np.linspace(0, 0.590, 9)), gains=self.gains())
+        _, values = inl.figures(waves, range(1, 10), range(10, 19))
+        self.assertAlmostEqual(values["inl_g8_top_mv"], 60.0, places=3)
+        self.assertAlmostEqual(values["inl_g1_top_mv"], 590.0, places=3)
+
     def test_short_run_fails(self):
         waves = synthetic(steps=GAIN8, gains=[True] * 10)
         with self.assertRaises(readout.ReadoutError):

@@ -2,7 +2,7 @@
 
 * supplies and bias, the other bias outputs ending in diodes like the blocks they feed
 Vdd vdd 0 {vdd}
-Xbias vbn vbc ib_ota ib_cmp ib_sh vdd 0 bias
+Xbias vbn vbc ib_ota ib_cmp ib_sh 0 vdd 0 vdd 0 bias
 XMlc ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMls ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -25,7 +25,7 @@ Vin_d inn_d inp_d 0
 Rin_p inp_d inp_open 1k
 Rin_n inn_d inn_open 1k
 Xopen inp_open inn_open out_open ib_open vdd 0 ota
-Xbias_open vbn_o vbc_o ib_open ib_cmp_o ib_sh_o vdd 0 bias
+Xbias_open vbn_o vbc_o ib_open ib_cmp_o ib_sh_o 0 vdd 0 vdd 0 bias
 XMlc_o ib_cmp_o ib_cmp_o 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMls_o ib_sh_o ib_sh_o 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cload_open out_open 0 1p

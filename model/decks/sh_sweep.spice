@@ -4,7 +4,7 @@
 Vdd vdd 0 {vdd}
 
 * bias with diode loads in place of the other blocks it feeds
-Xbias vbn vbc ib_ota ib_cmp ib_sh vdd 0 bias
+Xbias vbn vbc ib_ota ib_cmp ib_sh 0 vdd 0 vdd 0 bias
 XMlo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlc ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -1,0 +1,4 @@
+* cells
+.subckt load a vss
+R1 a vss 1k
+.ends load
