@@ -19,7 +19,7 @@ Xa vdd vpix 0 g8_a g1_a col_a vref_a out_a forced_column step1=0.02 step2=0.06
 .save v(col_a) v(out_a)
 
 .control
-tran 2n 21.6u
+tran 2n 21.6u 0 10n
 
 * column steps, end of phi_r against the S/H sample at 5.6 us of each row
 * The S/H releases out_cds when phi_shd falls, so every figure is read just before.

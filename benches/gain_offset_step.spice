@@ -36,7 +36,7 @@ Xhigh vdd vpix 0 g8_high g1_high col_high vref_high out_high forced_column vrese
 
 .control
 * drop under the sink once its gate is first sampled
-tran 2n 7.95u
+tran 2n 7.95u 0 10n
 let column_drop = v(xmid.col_d) - v(col_mid)
 let drop_found = -1
 meas tran drop_found find column_drop at=7.9u
@@ -48,7 +48,7 @@ set drop_volts = $&drop_found
 alterparam drop = $drop_volts
 reset
 
-tran 2n 24u
+tran 2n 24u 0 10n
 
 * offsets just before the S/H releases out_cds
 * A failed measure keeps the value set here, which the check below refuses.

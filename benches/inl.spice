@@ -6,6 +6,9 @@
 .include benches/driven_column.spice
 .include benches/pixel_column.spice
 
+* The gain-8 INL moved by a quarter of its limit between reltol 1e-4 and 1e-5.
+.option reltol=1e-5
+
 * photocurrent of rows 1 to 18 and the first row at gain 1, all set in .control
 .param p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0
 .param p10=0 p11=0 p12=0 p13=0 p14=0 p15=0 p16=0 p17=0 p18=0

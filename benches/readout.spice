@@ -68,7 +68,7 @@ while k < fitrows
   let k = k + 1
 end
 reset
-tran 5n 61.6u
+tran 5n 61.6u 0 20n
 
 * read the column step of each fit row, phi_r opening against the S/H sample
 let fitstep = vector(fitrows)*0
@@ -238,7 +238,7 @@ wrdata readout_plan.dat plankind plangain plannamed plancurrent
 
 * main run: warm-up, calibration rows 1 to 4, pixel rows 5 to 16, and the last read window
 reset
-tran 5n 140.3u
+tran 5n 140.3u 0 20n
 wrdata readout.dat v(col) v(out_cds) v(out) v(out_ref) v(gain8) v(xbench.xcolumn.xcol.xcmp.inp)
 + v(vdd) i(vdd) v(vpix) i(vpix) v(xbench.xcolumn.xcol.xsh.gate)
 .endc

@@ -232,3 +232,72 @@ mismatch seeds on the whole readout and a cold power-up.
      - Reported, because the limit is at the typical corner.
      - row ``power`` (364 uW at tt); the crossing runs give 306 and 454 uW at tt with high and low
        resistors, and the datasheet gives the spread
+
+Review of the signed-off column
+-------------------------------
+
+The signed-off column was reviewed against the pixel array and ADC channel it will serve: its benches
+were rerun with supplies stepped, with the outputs switched onto a loaded bus, at a tolerance ten
+times tighter, and with the model's parameters taken from block runs alone. V1, V2, V4 and V8 are
+mended in the model, the calibration engine and its logic, which are not changed yet. They stand in
+``signoff/pending`` under keys with no colon.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The model took its gain and offset from the column's own calibration rows, and its transfer
+       check covered only part of the gain-8 range.
+     - serious
+     - Parameters from block runs alone, and a transfer check up to 3 mV under the decision.
+     - open (``model_block_parameters`` in the pending list)
+   * - V2
+     - The discontinuity and the corrected offset spread held by construction, because the same
+       calibration rows set the model column and the engine's codes.
+     - serious
+     - Discontinuity and dark offset also measured on mismatched transistor columns corrected by the
+       engine's RTL.
+     - open (``transistor_discontinuity``)
+   * - V3
+     - The held gate froze vsh at phi_sh while the replica gate followed vped, so a 10 mV vdd step
+       after the hold moved out_ref - out by 9.8 mV.
+     - serious
+     - The replica gate is sampled from vped at phi_sh through a copy of the held gate's switch onto
+       a copy of its capacitors and far plate. C_H and Catt shrink to 0.42 pF and 45 fF so that both
+       pairs fit the column's capacitor area.
+     - rows ``supply_step_vdd`` and ``sh_supply_step``, fault ``replica_switch_missing``
+       (SUPPLY_FIGURES)
+   * - V4
+     - The calibration engine drew more power than the analog column, mostly in its clock tree.
+     - serious
+     - Clock gating and an engine power row.
+     - open (``engine_power``)
+   * - V5
+     - Switched onto a 1.5 pF bus holding another column's level, out_ref - out took 768 to 923 ns to
+       come within 73 uV, against about 400 ns a column in the ADC channel.
+     - serious
+     - The held replica gate (V3) and follower loads of seven units (17.5 uA each).
+     - row ``bus_settle`` (BUS_FIGURES)
+   * - V6
+     - Sub-millivolt figures were not shown to be converged at the benches' tolerance.
+     - serious
+     - ``make tolerance`` runs every such row at reltol 1e-4 and 1e-5 at tt. The model bench runs at
+       1e-5, where model_match moved by 0.29 of its limit, and the supply-step and bus benches run at
+       1e-5 of their own.
+     - the study's table in the design notes (TOLERANCE_RUN)
+   * - V7
+     - The INL photocharges were fixed, so gain 1 was measured only to 574 mV at ss_cold.
+     - minor
+     - A three-row fit transient scales the photocharges at each corner.
+     - rows ``inl_gain8`` and ``inl_gain1``, with the reached ends printed (INL_FIGURES)
+   * - V8
+     - The engine saturates corrected words at 0 and clips half the dark noise.
+     - minor
+     - A programmable black-level pedestal.
+     - open (``black_level``)

@@ -18,7 +18,8 @@ VIEWS = {
     "threshold": "schematic", "bias_startup": "schematic", "sample_hold_block": "schematic",
     "comparator_block": "schematic", "column_sink_block": "schematic",
     "model": "model", "calibration": "model", "cal_bench": "RTL", "cal_reset": "RTL",
-    "cal_flow": "routed",
+    "cal_flow": "routed", "supply_step": "extracted", "bus_settle": "extracted",
+    "standby": "extracted",
 }
 DRAWN = "layout"
 

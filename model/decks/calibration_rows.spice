@@ -23,7 +23,7 @@ Xbench pd force_g1 force_g8 col out_cds g8 out out_ref gain8 vdd vpix 0 pixel_co
 .save v(col) v(out_cds) v(xbench.vref) v(out) v(out_ref) v(gain8)
 
 .control
-tran 5n 44.2u
+tran 5n 44.2u 0 20n
 wrdata calibration_rows.dat v(col) v(out_cds) v(xbench.vref) v(out) v(out_ref) v(gain8)
 quit 0
 .endc

@@ -33,7 +33,7 @@ Xbench pd force_g1 force_g8 col out_cds g8 out out_ref gain8 vdd vpix 0 pixel_co
 .save v(col) v(out) v(out_ref) v(gain8)
 
 .control
-tran 5n 84.2u
+tran 5n 84.2u 0 20n
 wrdata column_transfer.dat v(col) v(out) v(out_ref) v(gain8)
 quit 0
 .endc

@@ -49,7 +49,7 @@ XCbusref out_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 .save v(in) v(vref) v(out) v(out_ref)
 
 .control
-tran 5n 92.2u
+tran 5n 92.2u 0 20n
 
 * input against vref at the sample, held output over the read window of each row
 let held_output = v(out_ref) - v(out)
