@@ -71,7 +71,6 @@ let band = 73u
 let tclose = 14.0u
 let tend = 20.2u
 let grid = 1n
-let tmax = 10n
 compose photos values 0 66n
 compose levels values 0.3 1.4
 let worst = -1
@@ -91,7 +90,7 @@ while p < 2
   * undisturbed read
   alterparam switched = 0
   reset
-  tran $&grid $&tend 0 $&tmax
+  tran $&grid $&tend
   linearize v(out) v(out_ref)
   set quiet = $curplot
   if length(time) ne last + 1 or abs(time[last] - tend) > grid/2 or abs(time[first] - tclose) > grid/2
@@ -107,7 +106,7 @@ while p < 2
     alterparam buslevel = $&level
     alterparam switched = 1
     reset
-    tran $&grid $&tend 0 $&tmax
+    tran $&grid $&tend
     linearize v(bus) v(bus_ref) v(out)
     if length(time) ne last + 1
       echo error: the two runs have different grids

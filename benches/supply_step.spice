@@ -44,7 +44,6 @@ let step = 10m
 let tread = 13.8u
 let tend = 20.2u
 let grid = 1n
-let tmax = 10n
 let first = floor(tread/grid + 0.5)
 
 * The column line is compared at the CDS instants, 2.39 us (reset) and 5.59 us (signal) of the
@@ -60,7 +59,7 @@ let count = 0
 
 * run without a step
 reset
-tran $&grid $&tend 0 $&tmax
+tran $&grid $&tend
 linearize v(out) v(out_ref) v(col) v(xbench.xpixel.fd)
 set quiet = $curplot
 if length(time) ne last + 1 or abs(time[last] - tend) > grid/2 or abs(time[first] - tread) > grid/2
@@ -79,7 +78,7 @@ end
 foreach name dd1 dd2 dd3 pix1 pix2 pix3
   alterparam $name = $&step
   reset
-  tran $&grid $&tend 0 $&tmax
+  tran $&grid $&tend
   linearize v(out) v(out_ref) v(col) v(xbench.xpixel.fd)
   if length(time) ne last + 1
     echo error: the two runs have different grids

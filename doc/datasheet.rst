@@ -41,8 +41,10 @@ with G = 8 or 1. Vq is the offset referred to the column, mostly charge injected
 open after the reset (the OTA's own input offset without mismatch is 17 to 49 uV in the model's OTA
 runs), and it is nearly alike at both gains: 1.03 mV at gain 8 and 1.22 mV at gain 1 at tt, from the
 model's fit below. The S/H takes out_cds
-when phi_sh falls at 5.6 us and latches the gain bit with it. Its held gate drives a PMOS follower, and a replica follower
-on vped gives out_ref, so the ADC converts
+when phi_sh falls at 5.6 us and latches the gain bit with it. Its held gate drives a PMOS follower. A replica
+follower, whose gate samples vped at the same instant through a copy of the held gate's switch onto
+copies of its capacitors, gives out_ref, so that a later move of vdd, vsh or vped reaches both outputs
+alike, and the ADC converts
 
    out_ref - out = pedestal + a (out_cds - vref)
 
@@ -114,7 +116,7 @@ from the row driver through 1 kOhm with 2 ns edges.
    * - phi_sh
      - 4.2 to 5.6
      - vdd
-     - follower gate on vsh, sample and gain bit taken when it falls
+     - follower gate on vsh and replica gate on vped, sample, pedestal and gain bit taken when it falls
    * - phi_shd
      - 4.2 to 5.65
      - vdd
@@ -165,7 +167,15 @@ Pins
      - vdd - 1.0 V, follower gate level while the S/H tracks
    * - vped
      - input
-     - vsh + 28 mV, replica follower gate, sets the pedestal
+     - vsh + 28 mV, sampled onto the replica follower gate at phi_sh, sets the pedestal
+   * - pd
+     - input
+     - vdd level, high in standby: the bias core, its start-up and every block current are off, the
+       sink and its cascode gates sit at vss and the column line is left to the pixel array
+   * - trim1, trim0
+     - input
+     - vdd level, static bias trim code, about 10% of current a code (code 2, trim1 high and trim0 low,
+       is nominal)
    * - phases
      - input
      - as in the row timing table, through 1 kOhm
@@ -174,7 +184,8 @@ Pins
      - vdd level, override of the gain bit in calibration rows
    * - out, out_ref
      - output
-     - each driving 1.5 pF of ADC bus, planned within 0.3 to 1.4 V; the ADC converts out_ref - out
+     - each driving 1.5 pF of ADC bus through the channel's multiplexer, planned within 0.3 to 1.4 V;
+       the ADC converts out_ref - out
    * - gain8
      - output
      - vdd level, gain bit held with the sample

@@ -328,6 +328,75 @@ INL photocharge fit
    below 150 mV and not near the top. Each gain's current is now scaled by its own ratio of aim to
    measured step, which lands within 0.6 mV of the aim at the three corners (``inl``, extracted).
 
+Replica gate that followed vped
+   The replica follower's gate followed vped through 0.5 MOhm, while the held gate froze vsh at
+   phi_sh. Both levels follow vdd, so a 10 mV vdd step after the hold moved out_ref - out by 9.8 mV,
+   and on the ADC bus the replica gate, kicked through its follower, relaxed through its 0.35 us
+   filter. The replica gate is now sampled from vped at phi_sh by a copy of the held gate's switch
+   onto copies of C_H, Catt and the far plate, whose switch is held on vhr. Matched pairs at the old
+   size would have needed 3,181 um2 of capacitors, so C_H and Catt both shrank to 0.70 of their area
+   (0.42 pF and 45 fF). ``make area`` gives 2,965 um2, and the S/H gain stays at 0.798.
+
+Followers too weak for the ADC bus
+   With 10 uA a follower, a bright read switched onto a bus left near 0.3 V took 430 ns at ss_cold to
+   come within 73 uV (``bus_settle``, reltol 1e-5), because the follower cuts off and its load alone
+   slews 1.5 pF back up. Seven load units (17.5 uA a follower) bring it to 264 ns. Column power at tt
+   rose from 364 to 390 uW.
+
+Supply step between the CDS samples
+   ``supply_step_vdd`` reads 146.5 to 146.8 uV at tt against 146 uV. The S/H passes the step as common
+   mode, and the residue is the CDS amplifier's own response to vdd after the reset sample. Runs with
+   one block at a time on an unstepped supply put most of it in the drawn capacitor array's vdd
+   connection, with a smaller share in the OTA. Follower currents of 10, 15 and 17.5 uA gave 145.5,
+   146.2 and 146.6 uV. The row stays open at tt until the array and OTA are redrawn, and the attempts
+   and the split by block are recorded under Attempts, supply_step_vdd.
+
+Narrow-load fault no longer caught
+   The planted fault ``sh_load_narrow`` draws the S/H loads 2 um wide. With four load units it moved
+   ``model_match`` to 1.50 mV at ss_cold. With seven units the held output still settles before the
+   read window, and ``model_match`` reads 0.19 mV at ss_cold and 0.15 mV at ff_hot with the fault
+   (``signoff sim`` of ``model`` on a patched copy). The fault stays in and is listed as a miss in
+   ``signoff/pending``.
+
+Simulator tolerance
+-------------------
+
+A figure finer than the simulator's error is no measurement. ``make tolerance`` (``scripts/tolerance.py``)
+copies the tree twice, sets every reltol of each copy to 1e-4 or 1e-5, checks every deck that ngspice
+ran for that value, and runs each row whose limit is under a millivolt at the output at tt, one thread a
+run. A row whose figure moves by more than a tenth of its limit needs 1e-5. The discontinuity is taken
+on the nominal column (``--samples 0``). The table below is that run at commit 04d5147, with the OTA and
+the capacitor array extracted.
+
+.. code-block:: text
+
+   =====================  ======================================  ===============  ==========  =========  =========  ============  ==========  ==========  ==========
+   row                    figure                                  limit            at 1e-4     at 1e-5    change     change/limit  CPU s 1e-4  CPU s 1e-5  verdict
+   =====================  ======================================  ===============  ==========  =========  =========  ============  ==========  ==========  ==========
+   hold_flat              readout.hold_flat_uv                    at most 73 uV    5.974       5.9541     -0.0199    0.000         133         179         converged
+   inl_gain8              inl.inl_g8_pct                          at most 0.15 %   0.043586    0.0075521  -0.036     0.240         104         150         needs 1e-5
+   inl_gain1              inl.inl_g1_pct                          at most 0.15 %   0.0095971   0.0098464  +0.000249  0.002         104         150         converged
+   settling_every_corner  settle.settle_ns                        at most 1000 ns  541.28      541.34     +0.06      0.000         137         162         converged
+   comparator_kickback    comparator_block.kickback_mv            at most 1 mV     0.077       0.077      +0         0.000         24          23          converged
+   gain_offset_step       gain_offset_step.offset_step_change_mv  -0.5 to 0.5 mV   -0.0044875  -0.004675  -0.000188  0.000         146         168         converged
+   supply_step_vdd        supply_step.vdd_step_uv                 at most 146 uV   146.6       146.5      -0.1       0.001         267         311         converged
+   bus_settle             bus_settle.settle_ns                    at most 350 ns   185         184        -1         0.003         272         279         converged
+   model_match            model.error_mv                          at most 1 mV     0.4077      0.0351     -0.373     0.373         125         176         needs 1e-5
+   discontinuity          calibration.discontinuity_mv            at most 1 mV     0.0241      0.0389     +0.0148    0.015         73          97          converged
+   =====================  ======================================  ===============  ==========  =========  =========  ============  ==========  ==========  ==========
+
+The benches now run as follows. ``model`` runs its decks at 1e-5. ``inl`` moved to 1e-5 after this
+run, because its gain-8 figure moved by a quarter of its limit. ``supply_step`` and ``bus_settle`` set
+1e-5 of their own, because one supply-step run moved by 26 uV between the two while the S/H was sized. Every
+other row holds at 1e-4. After the study, the benches whose step was capped at their print step
+took a larger maximum step (10 to 20 ns), which cut their CPU time: ``readout``, ``cds_gain``,
+``gain_offset_step``, ``threshold`` and the model's decks. Single runs at tt at commit 9ed43d8 against
+the study's columns moved gain_offset_step from -4.68 to -4.63 uV, hold_flat from 5.95 to 5.93 uV and
+model_match from 0.035 to 0.012 mV, each under a tenth of its limit. ``supply_step`` and ``bus_settle``
+keep a 1 ns step: with 10 ns, the bright read at ff_hot left the bus more than 73 uV from the
+undisturbed run at the end of the read window, where the next row's phases switch, because the two
+runs no longer shared their steps there (CI run of 9ed43d8).
+
 Crossing runs
 -------------
 
@@ -336,9 +405,12 @@ block's shortest bench and the whole-column readout once at six of them, with ``
 adding the corners to the column's own configuration: ss at -40 C and 1.71 V with low resistors and
 capacitors (``ss_cold_rclow``), ff at 105 C and 1.71 V with high resistors and capacitors
 (``ff_hot_lowv_rchigh``), ff at -40 C and 1.71 V (``ff_cold_lowv``), ss at 105 C and 1.89 V
-(``ss_hot_highv``), and tt with both passive corners (``tt_rchigh``, ``tt_rclow``). The figures below
-come from that run at commit deee233, with the OTA and the capacitor array extracted from their layout
-and the other blocks on their schematics, each bench at the corner's own temperature.
+(``ss_hot_highv``), and tt with both passive corners (``tt_rchigh``, ``tt_rclow``). It also runs the
+``trim`` bench at tt_rclow and at ss_cold, whose resistors and capacitors are high. The trim pick is
+shown there and not in CI, because CI's CPU budget of 180 minutes has no room for two more corners of
+every bench. The figures below come from that run at commit 9ed43d8 (1,204 s of CPU in 44 runs), with
+the OTA and the capacitor array extracted from their layout and the other blocks on their schematics,
+each bench at the corner's own temperature.
 
 .. list-table::
    :header-rows: 1
@@ -358,59 +430,66 @@ and the other blocks on their schematics, each bench at the corner's own tempera
      - 0
      - 0
    * - hold flatness (uV, limit 73)
-     - 57
-     - **98**
-     - 30
-     - 45
-     - 55
-     - 44
-   * - column power (uW)
-     - 386
-     - 318
-     - 272
-     - 470
-     - 306
-     - 454
+     - 10.4
+     - 5.5
+     - 5.9
+     - 6.4
+     - 5.5
+     - 7.3
+   * - column power at code 2 (uW)
+     - **410**
+     - 342
+     - 292
+     - **502**
+     - 328
+     - **486**
    * - least held gate (V)
-     - -0.048
-     - -0.050
-     - -0.057
-     - 0.057
-     - -0.029
+     - -0.046
+     - -0.047
+     - -0.054
+     - 0.059
      - -0.026
+     - -0.023
    * - least comparator input (V)
      - 0.50
      - 0.31
      - 0.56
-     - 0.40
+     - 0.41
      - 0.52
      - 0.45
    * - gain-8 settling (ns)
      - 404
-     - 641
-     - 513
-     - 605
-     - 661
-     - 435
+     - 619
+     - 511
+     - 591
+     - 660
+     - 433
    * - reset-loop phase margin (deg)
-     - 48.3
+     - 48.2
      - 62.2
      - 56.9
      - 59.3
-     - 63.4
+     - 63.3
      - 53.2
    * - S/H INL (%)
-     - 0.018
-     - 0.010
-     - 0.002
-     - 0.007
-     - 0.004
-     - 0.007
+     - 0.032
+     - 0.008
+     - 0.005
+     - 0.012
+     - 0.008
+     - 0.014
+   * - S/H supply step (uV, limit 73)
+     - **92.8**
+     - 28.2
+     - 26.6
+     - 36.6
+     - 27.3
+     - 36.8
    * - sink headroom (mV)
-     - 388
-     - 512
-     - 355
-     - 550
+     - 387
+     - 513
+     - 356
+     - 549
      - 426
      - 475
    * - start-up (us)
@@ -421,18 +500,42 @@ and the other blocks on their schematics, each bench at the corner's own tempera
      - 6.9
      - 6.9
 
-Every block bench met every row at every crossing, and the comparator read its gain-bit sequence
-without error. The reset loop keeps the least margin, 48.3 deg at ss, -40 C, with low resistors and
-capacitors, against 50.8 deg in the run of 9d8a1c1 on the schematic. Two results stand unmet and are
-listed here:
+The comparator read its gain-bit sequence without error everywhere, and the hold flatness, which
+missed at ff_hot_lowv_rchigh (98 uV) before the replica gate was sampled, now reads 5.5 uV there.
+These results stand unmet and are listed here:
 
-- The hold flatness misses its 73 uV at ff, 105 C and 1.71 V with high resistors and capacitors (98 uV).
-  The held output is still settling after the hold step when the read window opens at 5.8 us and
-  creeps by a further 50 to 90 uV to the window's end, more for larger samples. The S/H load gate,
-  which the main follower kicks at the hold step, and the replica gate's 0.4 us filter are the likely
-  slow nodes, but no run has isolated them. It is met at the three corners of CI. The run of 9d8a1c1,
-  before the amplifier was drawn, read 98 uV there too.
-- The column power exceeds 400 uW at ss, 105 C and 1.89 V (470 uW) and at tt with low resistors (454
-  uW). The specification sets power at the typical corner only, where it is 364 uW. Power follows the
-  bias resistor, because the constant-gm bias sets every block's current as 1/R.
+- The column power at code 2 exceeds 400 uW at ss_cold_rclow (410 uW), ss_hot_highv (502 uW) and
+  tt_rclow (486 uW). The specification sets power at the typical corner only, where it is 390 uW. Power
+  follows the bias resistor, and the trim below brings tt_rclow to 396 uW at the code a test picks.
+- The S/H's own supply-step figure misses its 73 uV at ss_cold_rclow (92.8 uV). It is met at the three
+  corners of CI. No run has yet split it between the two follower paths at that corner.
 
+Bias trim at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``trim`` bench reads the column's idle vdd current at each code, with the row driver stopped and
+the comparator latch set, and picks the code nearest 179.63 uA, the idle current of code 2 at tt that
+the same bench reads. At that code it then runs a gain-8 row for power and the 0.6 V settling step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Idle current at codes 0, 1, 2, 3 (uA)
+     - Code picked
+     - Power (uW)
+     - Settling (ns)
+   * - tt_rclow
+     - 197.9, 214.6, 242.4, 267.2
+     - 0
+     - 396 (limit 400)
+     - 484
+   * - ss_cold
+     - 114.6, 123.2, 136.9, 149.3
+     - 3
+     - 306
+     - 577 (limit 1000)
+
+The codes step the current by 0.82, 0.89, 1.00 and 1.10 of code 2. The pick runs at the corner's own
+temperature, so at ss_cold it is taken at -40 C, where the current is lowest and the top code is
+picked.
