@@ -53,7 +53,7 @@ XL2P g8bb g8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 .save v(col) v(g8) v(xdut.inp) v(xdut.inn) v(xdut.outp) v(xdut.outm)
 
 .control
-tran 1n 7.25u 0 5n
+tran 1n 7.25u
 
 * find the first strobe that gives gain 1
 let period = 50n

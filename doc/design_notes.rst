@@ -390,12 +390,14 @@ run, because its gain-8 figure moved by a quarter of its limit. ``supply_step`` 
 1e-5 of their own, because one supply-step run moved by 26 uV between the two while the S/H was sized. Every
 other row holds at 1e-4. After the study, the benches whose step was capped at their print step
 took a larger maximum step (10 to 20 ns), which cut their CPU time: ``readout``, ``cds_gain``,
-``gain_offset_step``, ``threshold`` and the model's decks. Single runs at tt at commit 9ed43d8 against
+``gain_offset_step`` and the model's decks. Single runs at tt at commit 9ed43d8 against
 the study's columns moved gain_offset_step from -4.68 to -4.63 uV, hold_flat from 5.95 to 5.93 uV and
 model_match from 0.035 to 0.012 mV, each under a tenth of its limit. ``supply_step`` and ``bus_settle``
 keep a 1 ns step: with 10 ns, the bright read at ff_hot left the bus more than 73 uV from the
 undisturbed run at the end of the read window, where the next row's phases switch, because the two
-runs no longer shared their steps there (CI run of 9ed43d8).
+runs no longer shared their steps there (CI run of 9ed43d8). ``threshold`` keeps a 1 ns step too: with
+5 ns its 90 mismatch samples gave a decision of 58.8 to 67.6 mV (mean +/- 3 sigma) against 60.1 to 65.9
+mV, a spread that the larger step adds to the comparator's own.
 
 Crossing runs
 -------------
