@@ -16,13 +16,12 @@ from their extracted layout. The engine is synthesised and routed on sky130hd by
 flow. A real-number model of the column, fitted from block simulations, carries the calibration
 figures.
 
-Every figure below comes from the CI run of ``make test`` on a clean clone at commit 5c18a9e
-(2026-12-23), which ended ``SIGNOFF PASS`` on both configurations, unless its text names another run.
-The CI run of 926b0e7, whose benches differ only in a stricter calibration check and 1 kOhm on the OTA
-deck's open-loop inputs, printed exactly the same values.
-The specification table is generated from that run's values by ``scripts/datasheet_table.py``. The
+Every figure below comes from the CI run of ``make test`` on a clean clone at commit 4c035dd
+(2026-12-23), which ended ``SIGNOFF PASS`` on the drawn amplifier's configuration and ``SIGNOFF OPEN`` on
+the column's, with ``supply_step_vdd`` at tt and one planted fault open, unless its text names another
+run. The specification table is generated from that run's values by ``scripts/datasheet_table.py``. The
 plots were drawn by ``make plots`` (``scripts/datasheet_plots.py``) on the circuits and benches of commit
-29a638f, which are those of 5c18a9e.
+29a638f, before the replica gate was sampled and the followers took 17.5 uA, and have not been redrawn.
 
 Operation
 ---------
@@ -302,41 +301,41 @@ The fitted parameters and the agreement at each corner, from the ``model`` bench
      - ss_cold
      - ff_hot
    * - largest difference from the transistors (limit 1 mV)
-     - 0.294 mV
-     - 0.042 mV
-     - 0.180 mV
+     - 0.012 mV
+     - 0.013 mV
+     - 0.111 mV
    * - Cin / Cf at gain 8, from the netlist
      - 7.911
      - 7.921
      - 7.899
    * - A0
-     - 69,316
-     - 66,199
-     - 56,633
+     - 69,312
+     - 66,130
+     - 56,627
    * - G at gain 8
-     - 7.9741
+     - 7.9676
      - 7.9711
-     - 7.9633
+     - 7.9632
    * - G at gain 1
-     - 0.99940
+     - 0.99919
      - 0.99927
-     - 0.99900
+     - 0.99906
    * - Vos at gain 8, at out_cds
-     - 8.227 mV
-     - 7.267 mV
-     - 9.232 mV
+     - 8.413 mV
+     - 7.438 mV
+     - 9.285 mV
    * - Vos at gain 1, at out_cds
-     - 1.220 mV
-     - 1.045 mV
-     - 1.414 mV
+     - 1.243 mV
+     - 1.066 mV
+     - 1.417 mV
    * - S/H gain a
-     - 0.80044
-     - 0.79886
-     - 0.80144
+     - 0.79697
+     - 0.79545
+     - 0.79732
    * - pedestal
-     - 28.567 mV
-     - 28.291 mV
-     - 28.901 mV
+     - 27.586 mV
+     - 27.531 mV
+     - 27.603 mV
    * - threshold at the column
      - 63.065 mV
      - 63.060 mV
@@ -367,12 +366,18 @@ rows run at 105 C at every corner. The noise figure is a ``.noise`` estimate wit
 because ngspice has no periodic noise analysis. Mismatch uses the kit's models with fixed seeds. Stretch
 rows are printed and gate nothing.
 
+Every row whose limit is under a millivolt at the output was run at tt at reltol 1e-4 and 1e-5 by
+``make tolerance`` at commit 04d5147. The model's error moved by 0.37 of its limit and the gain-8 INL
+by 0.24, so the ``model`` and ``inl`` benches run at 1e-5, as ``supply_step``, ``bus_settle`` and the S/H's
+supply runs do. Every other such row moved by under 0.02 of its limit and runs at 1e-4. The design
+notes give the table.
+
 .. include:: datasheet_rows.rst
 
 The calibration rows run 10 mismatched transistor columns at each corner. Over those 30 columns
-the corrected jump at the switch is 0.002 to 0.092 mV, the corrected dark offset lies between -10.8 and
-16.0 uV (its spread is 7.9, 9.2 and 9.1 uV rms at tt, ss_cold and ff_hot), the gain coefficients are
-1.2517 to 1.2569 at gain 8 and 1.2450 to 1.2526 at gain 1 (the S/H gain near 0.80 sets them near 1.25),
+the corrected jump at the switch is 0.001 to 0.090 mV, the corrected dark offset lies between -11.3 and
+8.4 uV (its spread is 8.4, 6.5 and 7.7 uV rms at tt, ss_cold and ff_hot), the gain coefficients are
+1.2574 to 1.2598 at gain 8 and 1.2526 to 1.2603 at gain 1 (the S/H gain near 0.80 sets them near 1.25),
 and no column is flagged. Each of the four calibration levels is simulated once a column and its code
 repeated for the 8 rows of its pass, so the codes carry no temporal noise.
 
@@ -406,6 +411,34 @@ Settling
 
    out_cds after Cin reconnects at 4.2 us, and its distance to the final value with the 0.1% band
    (``settle`` bench at ss_cold, -40 C and 105 C, bench pixel on the column, OTA and array extracted).
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The held sample rejects a move of vdd after the hold because both follower gates are sampled at
+phi_sh. The ``supply_step`` bench steps vdd by 10 mV, with vsh and vped following it, before the
+reset sample, between the CDS samples or inside the read window of a gain-8 read near 300 mV, and
+compares out_ref - out over the whole read window with the same run without a step (reltol 1e-5, bench
+pixel on the column, OTA and array extracted). The largest move is 146.5 uV at tt, 141.4 uV at ss_cold and
+46.8 uV at ff_hot, against one LSB (146 uV). The row is open at tt. The worst instant is the step between the
+CDS samples, which the CDS amplifier carries into out_cds through the drawn array's and the OTA's
+connections to vdd. The S/H passes it as common mode (31 to 54 uV of its own in ``sh_supply_step``).
+
+A 10 mV step on vpix moves the read by 400, 320 and 507 uV at tt, ss_cold and ff_hot. It is set by the
+bench pixel: the step between the samples moves the floating diffusion and the column line by about
+60 uV, which the gain of 8 and the S/H's 0.80 turn into about 400 uV at tt. A pixel array on its own
+supply sets its own figure.
+
+ADC bus
+~~~~~~~
+
+The ADC channel converts 16 columns in the 6.4 us read window, about 400 ns a column, through a
+multiplexer onto a 1.5 pF bus that holds the previous column's level. The ``bus_settle`` bench switches
+out and out_ref at 6.0 us of a row through a transmission gate and 300 Ohm of kit resistor onto buses
+precharged to 0.3 V or 1.4 V, for a dark read and a gain-8 read near 300 mV, and reads out_ref - out on
+the buses against the same column undisturbed (reltol 1e-5). It comes within 73 uV and stays there
+after 184 ns at tt, 264 ns at ss_cold and 133 ns at ff_hot (limit 350 ns). The worst case is the bright
+read onto a bus at 0.3 V, where the follower cuts off and its 17.5 uA load slews the bus back up.
 
 Noise
 ~~~~~
@@ -462,10 +495,12 @@ resistor in series with 7C (26 uV) and four lvt devices of the extracted OTA (18
 Power, area and start-up
 ------------------------
 
-The column draws 363.8 uW from both supplies at tt (``readout`` bench, limit 400 uW at tt), 262.8 uW
-at ss_cold and 524.8 uW at ff_hot. Power follows the bias resistor, because the constant-gm bias sets
-every block's current as 1/R. In the crossing runs of commit deee233 it moved from 306 to 454 uW at tt
-as the resistors went from high to low.
+The column draws 389.8 uW from both supplies at tt (``readout`` bench, limit 400 uW at tt), 280 uW
+at ss_cold and 565 uW at ff_hot. The two S/H followers take 35 uA of it (63 uW at 1.8 V), sized for
+the ADC bus. Power
+follows the bias resistor, because the constant-gm bias sets every block's current as 1/R. In the
+crossing runs of commit 9ed43d8 it moved from 328 to 486 uW at tt as the resistors went from high to low,
+and the bias trim brings it back (see Standby and trim).
 
 .. list-table::
    :header-rows: 1
@@ -474,7 +509,7 @@ as the resistors went from high to low.
    * - Item
      - Area
    * - capacitors of the column (``make area``)
-     - 2,899 um2: 2,712 um2 of MIM and 187 um2 of thin-oxide gates
+     - 2,965 um2: 2,859 um2 of MIM and 106 um2 of thin-oxide gates
    * - drawn OTA
      - 2,165 um2 (51.3 x 42.2 um), 227 fF of wiring
    * - drawn capacitor array with its switches
@@ -486,28 +521,48 @@ The drawn areas come from the ``cds_amp`` configuration's extraction. The engine
 ``cal_flow`` bench of the CI run, which routed it in 771 s on two threads with 1.84 ns of setup slack
 (slow corner) and 0.12 ns of hold slack (fast corner).
 
-After the supply ramp, the bias core reaches 1% of its final current in 1.0 to 1.5 us and the sink in
+After the supply ramp, the bias core reaches 1% of its final current in 1.2 to 1.4 us and the sink in
 6.9 us, at every corner and for both 1 us and 1 ms ramps (``startup`` row). The sink's gate is sampled
-at 7.0 to 7.8 us of every row and the first row runs with the sink off until then. If you start the
-rows with the ramp, row 0 is lost and row 1 is the first valid row. This follows from the start-up
-bench, and no bench reads a row sequence from a cold power-up.
+at 7.0 to 7.8 us of every row and the first row runs with the sink off until then, so row 0 is lost and
+row 1 is the first valid row. The ``standby`` bench reads it: with rows started as the 1 us supply ramps
+from 0 V end, row 1 reads within 2 mV of the steady read at every corner (``cold_start_row``).
+
+Standby and trim
+~~~~~~~~~~~~~~~~
+
+With pd high the column draws 0.0043 uA at tt, 0.00024 uA at ss_cold and 1.2 uA at ff_hot from vdd and vpix
+together (``standby`` bench, averaged over 10 to 16 us of standby, limit 2 uA). The bench pixel's
+leakage on vpix is counted. The row driver and the levels are not. At ff_hot the current is off-state
+leakage of the comparator (0.59 uA), the OTA (0.36 uA), the S/H (0.26 uA) and the bias (0.07 uA). When
+pd falls at the start of a row, that row is lost as after power-up, and row 1 reads within 0.11 mV of
+the steady read at every corner (``wake_row``).
+
+trim1 and trim0 set the bias current in four steps of about 10%: codes 0 to 3 give 0.82, 0.89, 1.00
+and 1.10 of code 2 at every corner. A production test reads the column's idle vdd current at each code
+and keeps the code nearest 179.6 uA, the code-2 current at tt. In the crossing runs of commit 9ed43d8
+that pick is code 0 at tt with low resistors and capacitors, where the column then draws 396 uW and
+settles in 484 ns, and code 3 at ss_cold, where it draws 306 uW and settles in 577 ns. At code 2 the
+same low-resistor corner draws 486 uW.
 
 Crossings and mismatch
 ----------------------
 
 Outside CI, ``make crossings`` ran each block's shortest bench and the whole-column readout at six
-corners that the specification's ranges allow beyond the three of CI (commit deee233, OTA and array
-extracted). Every block bench met its rows and the readout read every row without error. Three results
+corners that the specification's ranges allow beyond the three of CI (commit 9ed43d8, OTA and array
+extracted). The readout read every row without error and the comparator every gain bit. Two results
 stand unmet there and are listed in the design notes:
 
-- the hold flatness reads 98 uV against 73 uV at ff, 105 C and 1.71 V with high resistors and capacitors;
-- the column power is 470 uW at ss, 105 C and 1.89 V and 454 uW at tt with low resistors (the limit is
-  set at tt with typical resistors);
-- the reset loop keeps 48.3 deg of phase margin at ss, -40 C with low resistors and capacitors, above
-  the 45 deg limit but the least of all runs.
+- the column power at code 2 reads 410 uW at ss, -40 C with low resistors and capacitors, 502 uW at ss,
+  105 C and 1.89 V, and 486 uW at tt with low resistors and capacitors (the limit is set at tt with
+  typical resistors, and the trim code a test picks brings the last to 396 uW);
+- the S/H's own supply-step figure reads 92.8 uV against 73 uV at ss, -40 C with low resistors and
+  capacitors.
+
+The hold flatness now reads 5.5 to 10.4 uV at every crossing. The reset loop keeps 48.2 deg of phase
+margin at ss, -40 C with low resistors and capacitors, the least of all runs.
 
 Mismatch runs in CI, with the kit's mismatch models and fixed seeds: 18 whole-column readouts without an
-error, 30 gain-8 gains of 7.9613 to 7.9774, a gain decision of 60.08 to 65.91 mV (mean +/- 3 sigma of
+error, 30 gain-8 gains of 7.9552 to 7.9805, a gain decision of 58.85 to 67.57 mV (mean +/- 3 sigma of
 30 samples at each corner), and 30 calibrated columns as above.
 
 Not covered
@@ -524,5 +579,7 @@ Not covered
   row noise, and the model is swept with that column's parameters fitted from its own calibration rows.
 - The engine's routed layout is checked by the router's DRC and antenna checks only. It has no LVS
   (the flow's ``make lvs`` does not run as installed) and no gate-level simulation.
-- The crossing corners run outside CI, and three results there stand unmet (see above).
-- No bench reads a row sequence from a cold power-up.
+- The crossing corners run outside CI, and two results there stand unmet (see above).
+- supply_step_vdd is open at tt (see Supply rejection).
+- The planted fault ``sh_load_narrow`` (S/H loads drawn 2 um wide) is no longer caught by
+  ``model_match`` with seven load units, and stands as a listed miss.

@@ -358,6 +358,13 @@ Narrow-load fault no longer caught
    (``signoff sim`` of ``model`` on a patched copy). The fault stays in and is listed as a miss in
    ``signoff/pending``.
 
+Wider decision spread
+   The gain decision over 30 mismatch samples a corner reads 58.8 to 67.6 mV (mean +/- 3 sigma) in the
+   CI runs of 04d5147 and 9ed43d8, against 60.1 to 65.9 mV in the run of 5c18a9e, inside the 55 to 72
+   mV limit at every corner. The nominal decision did not move (63.07 mV at tt). Between those runs
+   the bias gained its trim segments and standby switches and the S/H its sampled replica. No run has
+   yet isolated which change widened the spread.
+
 Simulator tolerance
 -------------------
 
@@ -395,9 +402,7 @@ the study's columns moved gain_offset_step from -4.68 to -4.63 uV, hold_flat fro
 model_match from 0.035 to 0.012 mV, each under a tenth of its limit. ``supply_step`` and ``bus_settle``
 keep a 1 ns step: with 10 ns, the bright read at ff_hot left the bus more than 73 uV from the
 undisturbed run at the end of the read window, where the next row's phases switch, because the two
-runs no longer shared their steps there (CI run of 9ed43d8). ``threshold`` keeps a 1 ns step too: with
-5 ns its 90 mismatch samples gave a decision of 58.8 to 67.6 mV (mean +/- 3 sigma) against 60.1 to 65.9
-mV, a spread that the larger step adds to the comparator's own.
+runs no longer shared their steps there (CI run of 9ed43d8).
 
 Crossing runs
 -------------

@@ -6,7 +6,8 @@ concrete cases through it. Each finding below has the case that failed, its seve
 design now carries, and the run that shows the fix holding. Rows are those of ``signoff/column.toml``
 and figures come from the CI run of ``signoff run signoff/column.toml`` at commit 5c18a9e, worst
 over the three corners, with the OTA and the capacitor array simulated from their extracted layout and
-the other blocks from their schematics. Every finding now has a run.
+the other blocks from their schematics. Every finding of the first three reviews has a run. The last
+review's figures come from the CI run at commit 4c035dd, and four of its findings are still open.
 
 First review
 ------------
@@ -214,8 +215,9 @@ mismatch seeds on the whole readout and a cold power-up.
    * - T7
      - The column carried 7,940 um2 of MIM, half of it the sink-gate filter.
      - serious
-     - The filter is gone (the gate is held), decoupling is thin-oxide, units are 205 fF, C_H is 0.6 pF.
-     - ``make area`` in CI (2,899 um2) and its tests in ``tests/test_cap_area.py``
+     - The filter is gone (the gate is held), decoupling is thin-oxide, units are 205 fF, C_H is 0.6 pF
+       (0.42 pF since V3).
+     - ``make area`` in CI (2,899 um2, 2,965 um2 since V3) and its tests in ``tests/test_cap_area.py``
    * - T8
      - The start-up bench saw only the bias core, while the sink took 24 to 39 us to settle.
      - minor
@@ -272,7 +274,8 @@ mended in the model, the calibration engine and its logic, which are not changed
        a copy of its capacitors and far plate. C_H and Catt shrink to 0.42 pF and 45 fF so that both
        pairs fit the column's capacitor area.
      - rows ``supply_step_vdd`` and ``sh_supply_step``, fault ``replica_switch_missing``
-       (SUPPLY_FIGURES)
+       (146.5, 141.4 and 46.8 uV at tt, ss_cold and ff_hot,
+       open at tt; 31.1, 54.0 and 27.4 uV for the S/H alone)
    * - V4
      - The calibration engine drew more power than the analog column, mostly in its clock tree.
      - serious
@@ -283,19 +286,19 @@ mended in the model, the calibration engine and its logic, which are not changed
        come within 73 uV, against about 400 ns a column in the ADC channel.
      - serious
      - The held replica gate (V3) and follower loads of seven units (17.5 uA each).
-     - row ``bus_settle`` (BUS_FIGURES)
+     - row ``bus_settle`` (184, 264 and 133 ns)
    * - V6
      - Sub-millivolt figures were not shown to be converged at the benches' tolerance.
      - serious
      - ``make tolerance`` runs every such row at reltol 1e-4 and 1e-5 at tt. The model bench runs at
        1e-5, where model_match moved by 0.29 of its limit, and the supply-step and bus benches run at
        1e-5 of their own.
-     - the study's table in the design notes (TOLERANCE_RUN)
+     - the study's table in the design notes (``make tolerance`` at commit 04d5147)
    * - V7
      - The INL photocharges were fixed, so gain 1 was measured only to 574 mV at ss_cold.
      - minor
      - A three-row fit transient scales the photocharges at each corner.
-     - rows ``inl_gain8`` and ``inl_gain1``, with the reached ends printed (INL_FIGURES)
+     - rows ``inl_gain8`` and ``inl_gain1``, with the reached ends printed (0.015% and 0.018% at worst)
    * - V8
      - The engine saturates corrected words at 0 and clips half the dark noise.
      - minor

@@ -11,11 +11,11 @@ transferred. Figures are referred to the column line, where full scale is 0.6 V.
 ```
  vpix 3.3 V                        1.8 V domain
  pixel --col--+--[phi_s TG]--Cin 8C--+--(-) OTA --out_cds--> S/H: C_H, follower gate on vsh --> out
-   |          |                      |   C always; 7C on out_cds or parked on the summing node     out_ref (replica on vped)
+   |          |                      |   C always; 7C on out_cds or parked on the summing node     out_ref (replica gate sampled from vped)
  column_sink  +--Ca--> preamp --> StrongARM --> SR latch + force_g1/force_g8 --> g8 --> 7C control; S/H bit latch --> gain8
  (gate held,     vref/vthr --Ca--^  (auto-zeroed on the reset level)
   vcal gate)
- bias (beta multiplier, start-up) --> sink gate sample, OTA, preamplifier, S/H followers
+ bias (beta multiplier, start-up, trim[1:0], standby pd) --> sink gate sample, OTA, preamplifier, S/H followers
 ```
 
 The whole circuit is hand-written SPICE on the PDK's devices, one block a file in `analog/`. The CDS
@@ -29,68 +29,74 @@ is compared with the transistors and carries the calibration of mismatched colum
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on a clean clone at commit 5c18a9e
-(2026-12-23), in which `signoff run` ended `SIGNOFF PASS` on both configurations. The CI run of
-926b0e7, which adds the calibration bench's refusal of a flagged column and 1 kOhm on the OTA deck's
-open-loop inputs, printed exactly the same values in both configurations. They are read from
-`build/signoff/column/spec/values.csv` and, for the drawn cells, `build/signoff/cds_amp/spec/values.csv`.
-The datasheet (`doc/datasheet.rst`) gives every row with its margin. The view column says what was
-simulated. "Extracted" means that the OTA and the capacitor array with its switches were simulated from
-their extracted layout (C only, Magic), with the bias, sink, comparator and S/H on their schematics.
-"Model" means the real-number model with parameters fitted at the corner from runs on that view, and
-"RTL" and "routed" the engine in Icarus and after the OpenROAD flow. Signoff's own column table
-labels those rows "schematic" because the bench still holds schematic blocks, while the `cds_amp` table
-labels its two rows "layout". The noise figure is a `.noise` estimate with sampled kT/C added, at
-105 C, integrated from 10 Hz with the weighting of the real sampling instants, because ngspice has no
-periodic noise analysis. The stretch noise row (`noise_stretch`, 90 uV) is missed at every corner and gates nothing.
+Every figure below comes from the CI run of `make test` on a clean clone at commit 4c035dd
+(2026-12-23), in which `signoff run` ended `SIGNOFF PASS` on `signoff/cds_amp.toml` and `SIGNOFF OPEN`
+on `signoff/column.toml`: every row but one is met at every corner, and what is open stands in
+`signoff/pending` (below). The values are read from `build/signoff/column/spec/values.csv` and, for the
+drawn cells, `build/signoff/cds_amp/spec/values.csv`. The datasheet (`doc/datasheet.rst`) gives every
+row with its margin. The view column says what was simulated. "Extracted" means that the OTA and the
+capacitor array with its switches were simulated from their extracted layout (C only, Magic), with the
+bias, sink, comparator and S/H on their schematics. "Model" means the real-number model with parameters
+fitted at the corner from runs on that view, and "RTL" and "routed" the engine in Icarus and after the
+OpenROAD flow. Signoff's own column table labels those rows "schematic" because the bench still holds
+schematic blocks, while the `cds_amp` table labels its two rows "layout". The noise figure is a `.noise`
+estimate with sampled kT/C added, at 105 C, integrated from 10 Hz with the weighting of the real
+sampling instants, because ngspice has no periodic noise analysis. The stretch noise row
+(`noise_stretch`, 90 uV) is missed at every corner and gates nothing.
 
 | row | limit | view | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | whole-column reads in error (`readout`) | 0 | extracted | 0 | 0 | 0 |
-| the same, each of six mismatch samples (`readout_mismatch`) | 0 | extracted | 0 | 0 | 0 |
-| column power, both supplies | 400 uW at tt | extracted | 364 uW | | |
-| gain-8 closed-loop gain before correction | 7.84 to 8.16 | extracted | 7.9692 | 7.9710 | 7.9625 |
-| the same, ten mismatch samples a corner (`gain8_mismatch`) | 7.84 to 8.16 | extracted | 7.961 to 7.977 over all 30 | | |
-| INL, column line to S/H output, gain 8 | 0.15% | extracted | 0.036% | 0.007% | 0.010% |
-| INL, column line to S/H output, gain 1 | 0.15% | extracted | 0.006% | 0.010% | 0.006% |
-| gain-8 settling of a 0.6 V step to 0.1%, bench pixel on the column | 1000 ns at ss_cold | extracted | | 608 ns (-40 C), 725 ns (105 C) | |
-| the same at each corner's own temperature (`settling_every_corner`) | 1000 ns | extracted | 543 ns | 608 ns | 503 ns |
-| gain-8 noise, input referred, 105 C | 150 uV (stretch 90 uV) | extracted | 108.2 uV | 99.3 uV | 117.8 uV |
+| the same, each of six mismatch samples (`readout_mismatch`) | 0 | extracted | 0 in all 18 | | |
+| column power, both supplies | 400 uW at tt | extracted | 389.8 uW | | |
+| gain-8 closed-loop gain before correction | 7.84 to 8.16 | extracted | 7.9677 | 7.9712 | 7.9632 |
+| the same, ten mismatch samples a corner (`gain8_mismatch`) | 7.84 to 8.16 | extracted | 7.955 to 7.981 over all 30 | | |
+| INL, column line to S/H output, gain 8 | 0.15% | extracted | 0.0076% | 0.0146% | 0.0054% |
+| INL, column line to S/H output, gain 1 | 0.15% | extracted | 0.0098% | 0.0183% | 0.0067% |
+| gain-8 settling of a 0.6 V step to 0.1%, bench pixel on the column | 1000 ns at ss_cold | extracted | | 609 ns (-40 C), 714 ns (105 C) | |
+| the same at each corner's own temperature (`settling_every_corner`) | 1000 ns | extracted | 541 ns | 609 ns | 454 ns |
+| gain-8 noise, input referred, 105 C | 150 uV (stretch 90 uV) | extracted | 110.3 uV | 101.3 uV | 120.2 uV |
 | OTA phase margin, gain-8 transfer | 45 deg | extracted | 102 | 105 | 100 |
 | OTA phase margin, gain-1 transfer | 45 deg | extracted | 64 | 67 | 61 |
-| OTA phase margin, reset loop | 45 deg | extracted | 58.7 | 56.7 | 57.9 |
-| gain decision, mean +/- 3 sigma of 30 mismatch samples | 55 to 72 mV | schematic | 60.3 to 65.7 mV | 60.2 to 65.7 mV | 60.1 to 65.9 mV |
+| OTA phase margin, reset loop | 45 deg | extracted | 58.7 | 56.6 | 57.9 |
+| gain decision, mean +/- 3 sigma of 30 mismatch samples | 55 to 72 mV | schematic | 59.3 to 67.3 mV | 58.8 to 67.6 mV | 59.2 to 67.5 mV |
 | start-up of bias core and sink, worse of 1 us and 1 ms ramps | 20 us | schematic | 6.9 us | 6.9 us | 6.9 us |
-| held output flat over the read window (`hold_flat`) | 73 uV | extracted | 31 uV | 37 uV | 45 uV |
-| least held gate in overrange (`held_gate_floor`) | -0.1 V | extracted | -0.029 V | -0.054 V | 0.059 V |
+| held output flat over the read window (`hold_flat`) | 73 uV | extracted | 5.9 uV | 5.6 uV | 6.7 uV |
+| 10 mV vdd step before, between or after the CDS samples, largest move of out_ref - out over the read window (`supply_step_vdd`) | 146 uV | extracted | **146.5 uV** (open) | 141.4 uV | 46.8 uV |
+| the S/H alone, 10 mV vdd step while tracking or holding (`sh_supply_step`) | 73 uV | schematic | 31.1 uV | 54.0 uV | 27.4 uV |
+| outputs switched onto a 1.5 pF bus at 0.3 or 1.4 V, within 73 uV of the undisturbed read (`bus_settle`) | 350 ns | extracted | 184 ns | 264 ns | 133 ns |
+| column current from vdd and vpix in standby (`standby_current`) | 2 uA | extracted | 0.0043 uA | 0.00024 uA | 1.2 uA |
+| first row within 2 mV of its steady read after pd falls (`wake_row`) | row 1 | extracted | 1 | 1 | 1 |
+| the same after a 1 us supply ramp from 0 V (`cold_start_row`) | row 1 | extracted | 1 | 1 | 1 |
+| least held gate in overrange (`held_gate_floor`) | -0.1 V | extracted | -0.026 V | -0.052 V | 0.062 V |
 | least comparator input in overrange (`comparator_input_floor`) | -0.1 V | extracted | 0.49 V | 0.56 V | 0.39 V |
-| gain-8 offset over 8 less gain-1 offset, change over reset 1.45 to 1.9 V | -0.5 to 0.5 mV | extracted | -4.7 uV | -4.8 uV | -4.8 uV |
-| model against the transistors, gain-8 transfer at 9 levels (`model_match`) | 1 mV | model | 0.294 mV | 0.042 mV | 0.180 mV |
-| discontinuity at the gain switch after correction, worst of 10 mismatched columns | 1 mV | model | 0.092 mV | 0.087 mV | 0.079 mV |
-| corrected offset spread, rms of 10 mismatched columns (stretch) | 100 uV | model | 7.9 uV | 9.2 uV | 9.1 uV |
+| gain-8 offset over 8 less gain-1 offset, change over reset 1.45 to 1.9 V | -0.5 to 0.5 mV | extracted | -4.6 uV | -4.6 uV | -4.9 uV |
+| model against the transistors, gain-8 transfer at 9 levels (`model_match`) | 1 mV | model | 0.012 mV | 0.013 mV | 0.111 mV |
+| discontinuity at the gain switch after correction, worst of 10 mismatched columns | 1 mV | model | 0.090 mV | 0.087 mV | 0.071 mV |
+| corrected offset spread, rms of 10 mismatched columns (stretch) | 100 uV | model | 8.4 uV | 6.5 uV | 7.7 uV |
 | self-checking bench failures of the engine (`logic_bench`) | 0 | RTL | 0 | | |
 | engine outputs unknown after reset (`logic_reset`) | 0 | RTL | 0 | | |
 | worst setup and hold slack, slow and fast corners, 5% derate | 0 ns | routed | 1.84 ns setup, 0.12 ns hold | | |
 | detailed-route DRC and antenna violations | 0 | routed | 0 and 0 | | |
 | whole-column reads in error at the typical corner alone (`readout_typical`) | 0 | extracted | 0 | | |
-| least zero-input ADC code (`adc_window_zero`) | at least 1 | extracted | 243 | 235 | 251 |
-| greatest gain-8 ADC code (`adc_window_top`) | at most 4094 | extracted | 2897 | 2888 | 2906 |
-| least column voltage over consecutive rows, overrange included (`column_floor`) | at least 0.3 V | extracted | 0.557 V | 0.448 V | 0.630 V |
-| S/H output for 605 mV at its input (`sh_full_scale`) | 580 mV | schematic | 513.1 mV | 512.2 mV | 514.0 mV |
-| S/H pedestal (`sh_pedestal`) | 15 to 45 mV | schematic | 28.5 mV | 28.2 mV | 28.9 mV |
-| least S/H follower source-drain voltage, tracking (`sh_follower_headroom`) | at least 200 mV | schematic | 900 mV | 936 mV | 940 mV |
-| the same, holding (`sh_follower_headroom_hold`) | at least 200 mV | schematic | 850 mV | 939 mV | 760 mV |
-| hold-node leakage (`sh_leakage`) | 15 pA | schematic | 0.81 pA | 0.64 pA | 2.75 pA |
+| least zero-input ADC code (`adc_window_zero`) | at least 1 | extracted | 236 | 229 | 239 |
+| greatest gain-8 ADC code (`adc_window_top`) | at most 4094 | extracted | 2880 | 2874 | 2887 |
+| least column voltage over consecutive rows, overrange included (`column_floor`) | at least 0.3 V | extracted | 0.557 V | 0.448 V | 0.629 V |
+| S/H output for 605 mV at its input (`sh_full_scale`) | 580 mV | schematic | 510.2 mV | 509.7 mV | 510.4 mV |
+| S/H pedestal (`sh_pedestal`) | 15 to 45 mV | schematic | 27.5 mV | 27.4 mV | 27.6 mV |
+| least S/H follower source-drain voltage, tracking (`sh_follower_headroom`) | at least 200 mV | schematic | 1150 mV | 1118 mV | 1228 mV |
+| the same, holding (`sh_follower_headroom_hold`) | at least 200 mV | schematic | 897 mV | 974 mV | 820 mV |
+| hold-node leakage (`sh_leakage`) | 15 pA | schematic | 0.79 pA | 0.63 pA | 2.74 pA |
 | gain bit held with its sample, errors (`sh_bit_latch`) | 0 | schematic | 0 | 0 | 0 |
-| sink current through the vcal gate in calibration rows (`sink_off_in_calibration`) | 10 nA | schematic | 0.019 nA | 0.012 nA | 0.98 nA |
+| sink current through the vcal gate in calibration rows (`sink_off_in_calibration`) | 10 nA | schematic | 0.019 nA | 0.012 nA | 0.978 nA |
 | vcal gate on-resistance over 0.75 to 1.95 V (`column_switch_resistance`) | 3 kOhm | schematic | 0.46 kOhm | 0.95 kOhm | 0.31 kOhm |
-| sink current back within 1% after a calibration row (`sink_recovery`) | 500 ns | schematic | 223 ns | 298 ns | 160 ns |
+| sink current back within 1% after a calibration row (`sink_recovery`) | 500 ns | schematic | 223 ns | 298 ns | 158 ns |
 | gain-bit sequence errors through dark, overrange, recovery and overrides (`comparator_sequence`) | 0 | schematic | 0 | 0 | 0 |
-| column disturbance at the strobe (`comparator_kickback`) | 1 mV | schematic | 0.077 mV | 0.068 mV | 0.079 mV |
+| column disturbance at the strobe (`comparator_kickback`) | 1 mV | schematic | 0.077 mV | 0.069 mV | 0.079 mV |
 
 The drawn cells pass DRC (Magic and the PDK's KLayout deck) and LVS in `signoff run
-signoff/cds_amp.toml`, which also holds the gain-8 gain (7.9692, 7.9710 and 7.9625 V/V) and the
-settling (608 and 725 ns at ss_cold) as rows of its own (`gain8_drawn`, `settling_drawn`), labelled
+signoff/cds_amp.toml`, which also holds the gain-8 gain (7.9677, 7.9712 and 7.9632 V/V) and the
+settling (609 and 714 ns at ss_cold) as rows of its own (`gain8_drawn`, `settling_drawn`), labelled
 as simulated on the layout.
 
 | cell | area | wiring capacitance (extracted) |
@@ -105,26 +111,47 @@ The wiring capacitance includes about 9.8 fF a capacitor unit and 44 fF on the O
 that Magic counts between the top-plate metal and the bottom plate (summed from `signoff extract` of the
 cells), as `doc/design_notes.rst` explains.
 
-Five planted faults are caught in the same run:
+Six planted faults are run in the same run, and five are caught:
 
 | fault | slip | caught by |
 |---|---|---|
-| `sh_attenuator_missing` | the S/H attenuation capacitor left out | `sh_full_scale` (618 mV at every corner) |
-| `sh_load_narrow` | the S/H follower loads drawn 2 um wide, so the held output settles into the read window | `model_match` (1.50 mV at ss_cold, 0.61 mV at ff_hot) |
+| `sh_attenuator_missing` | the S/H attenuation capacitor left out | `sh_full_scale` |
+| `replica_switch_missing` | the replica gate's sampling switch left out, so the replica gate follows vped after the hold | `sh_supply_step` (9.8 mV at tt in a single run) |
+| `sh_load_narrow` | the S/H follower loads drawn 2 um wide | not caught: with seven load units `model_match` stays under 0.2 mV, listed as a miss in `signoff/pending` |
 | `cin_unit_on_p7` | one input capacitor unit of the array plan named as a 7C unit | LVS of the drawn array |
-| `cal_gain1_shift` | gain-1 results shifted left by 2 bits in place of 3 | `logic_bench` (563 failures) |
-| `cal_label_own_config` | calibration codes labelled by the engine's own configuration, not the one returned with them | `logic_bench` (555 failures) |
+| `cal_gain1_shift` | gain-1 results shifted left by 2 bits in place of 3 | `logic_bench` |
+| `cal_label_own_config` | calibration codes labelled by the engine's own configuration, not the one returned with them | `logic_bench` |
 
-The configuration also holds rows of the project's own for the review findings (`doc/design_review.rst`).
-In the same run the least zero-input ADC code is 235 and the greatest gain-8 code 2906, the column never
-falls below 0.45 V, and the S/H maps 605 mV to at most 514 mV over a 28 to 29 mV pedestal. The CI run
-took 1,371 s for `make test` on 8 cores, of which the engine's flow took 771 s on two threads (1,455 s
-and 817 s in the run of 926b0e7). Outside
-CI, the crossing runs (`make crossings` at commit deee233, with the amplifier extracted) read every row
-without error, and miss the hold flatness at one crossing and the power limit at two, as the design
-notes record. Column power at tt moves from 306 to
-454 uW as the resistors go from high to low in those runs, and the CI run's readout prints 263 uW at
-ss_cold and 525 uW at ff_hot; the power row is judged at tt only.
+Open in `signoff/pending`, and printed by CI:
+
+- `supply_step_vdd` at tt: 146.5 uV against 146 uV. A 10 mV vdd step between the CDS samples reaches
+  out_cds through the drawn array's and the OTA's connections to vdd, and the S/H passes it on. Three
+  attempts and the split by block are recorded in `doc/attempts/supply_step_vdd.rst`.
+- the `sh_load_narrow` fault, as above.
+- review findings V1, V2, V4 and V8 and the drawing of the other leaf cells, under keys with no colon.
+
+The supply, bus and standby figures of the same run: a 10 mV vdd step moves out_ref - out by at most
+146.5, 141.4 and 46.8 uV at tt, ss_cold and ff_hot over the read window, and a 10 mV vpix step by
+400, 320 and 507 uV, which the bench pixel sets (no limit). Switched onto a 1.5 pF bus at 0.3 or
+1.4 V, out_ref - out is within 73 uV of its undisturbed read after 184, 264 and 133 ns. In standby
+the column draws 0.0043, 0.00024 and 1.2 uA, and the second row after pd falls, or after a 1 us supply
+ramp from 0 V, reads within 2 mV of the steady read at every corner. The bias trim steps the current by
+0.82, 0.89, 1.00 and 1.10 of code 2. It is shown in `make crossings` and not in CI, because two more CI
+corners would not fit CI's CPU budget: at tt with low resistors a test picks code 0 (396 uW, 484 ns
+settling) and at ss_cold code 3 (306 uW, 577 ns), as the design notes give (run of 9ed43d8).
+
+The tolerance study (`make tolerance`, at commit 04d5147, tt) ran every row under a millivolt at the
+output at reltol 1e-4 and 1e-5. `model_match` moved by 0.37 of its limit and the gain-8 INL by 0.24, so
+the model and `inl` run at 1e-5, as `supply_step`, `bus_settle` and the S/H's supply runs do. Every other
+row moved by under 0.02 of its limit. The table is in `doc/design_notes.rst`.
+
+The CI run took 30 minutes of wall time for `.ci/run` on this 8-core machine and 152 CPU-minutes
+(`/usr/bin/time -v`), of which the engine's flow is about 20 CPU-minutes on two threads, so a 2-core
+machine needs about 81 minutes. Outside CI, the crossing runs (`make crossings` at commit 9ed43d8,
+OTA and array extracted) read every row without error. They miss the power limit at three crossings
+at code 2 and the S/H's own supply step at one, as the design notes record. Column power at tt moves from
+328 to 486 uW as the resistors go from high to low at code 2. The CI run's readout prints 280 uW at
+ss_cold and 565 uW at ff_hot, and the power row is judged at tt only.
 
 ## Required tools
 
@@ -147,7 +174,8 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 | `make layout-png` | extracts the drawn cells and redraws `doc/cds_amp_layout.png` (`scripts/layout_png.py`, KLayout's Python module) |
 | `make readout` | the whole-column readout at the typical corner, printing every row and figure |
 | `make area` | capacitor area of the column's netlists, per block (`scripts/cap_area.py`) |
-| `make crossings` | each block's shortest bench at six crossing corners, outside CI, summarised in `build/crossings/summary.txt` |
+| `make crossings` | each block's shortest bench at six crossing corners, and the bias trim pick at tt with low resistors and at ss_cold, outside CI, summarised in `build/crossings/summary.txt` |
+| `make tolerance` | the tolerance study: every row under a millivolt at the output at reltol 1e-4 and 1e-5 at tt, outside CI, table in `build/tolerance/table.rst` (`scripts/tolerance.py`) |
 | `make plots` | reruns the `inl`, `settle`, `noise` and `calibration` benches at one corner each and redraws the datasheet plots in `doc/plots` (`scripts/datasheet_plots.py`) |
 | `make datasheet-table COMMIT=X RUNS=DIR` | writes the datasheet's specification table, `doc/datasheet_rows.rst`, from the values of a signoff run of commit X (`scripts/datasheet_table.py`) |
 | `flow/cal_flow.sh` | the calibration engine through the OpenROAD flow into `build/flow`, printing slack and violations (`flow/README.md`) |
@@ -158,13 +186,13 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 
 | block | file | ports |
 |---|---|---|
-| column sink | `analog/column_sink.spice` | col vcal phi_cal phi_cal_b phi_bs vbn vbc vpix vss |
+| column sink | `analog/column_sink.spice` | col vcal phi_cal phi_cal_b phi_bs pd vbn vbc vpix vss |
 | OTA (drawn) | `analog/ota.spice` | inp inn out ib vdd vss |
 | CDS capacitor array and switches (drawn) | `analog/cds_array.spice` | col sum out phi_s phi_s_b phi_r phi_az phi_g g8 vdd vss vpix |
 | CDS amplifier | `analog/cds_amp.spice` | the OTA and the array joined, included by the column: col vref phi_s phi_s_b phi_r phi_az phi_g g8 out ib vdd vss vpix |
 | comparator | `analog/comparator.spice` | col vref vthr phi_az clk force_g1 force_g8 g8 ib vdd vss |
 | sample and hold | `analog/sample_hold.spice` | in vhr vsh vped phi_sh phi_shd g8 out out_ref gain8 ib vdd vss |
-| bias | `analog/bias.spice` | vbn vbc ib_ota ib_cmp ib_sh vdd vss |
+| bias | `analog/bias.spice` | vbn vbc ib_ota ib_cmp ib_sh pd trim1 trim0 vdd vss |
 | column | `analog/column.spice` | the five blocks connected, included by the benches |
 
 | part | file | what it is |
@@ -181,11 +209,15 @@ The sink carries 15 uA at typical. Its current device's gate is sampled from vbn
 and held through the rest of the row, so the bias block's noise is frozen through both CDS samples.
 The CDS amplifier keeps 7C's output plate on out_cds only while phi_az, or phi_g with g8 low, is high,
 and shorts it onto the summing node otherwise, so every charge injected after the reset refers to the
-input alike at both gains. The S/H holds C_H's far plate on vhr, a level that nothing else loads.
+input alike at both gains. The S/H holds C_H's far plate on vhr, a level that nothing else loads, and
+samples vped onto the replica follower's gate at the same instant through copies of the held gate's
+switch, capacitors and far plate. Each follower carries 17.5 uA for the ADC bus. With pd high the bias
+core, its start-up and every block current are off and the sink's gates sit at vss. trim1 and trim0
+switch two segments of the bias resistor and step every current by about 10% a code (code 2 nominal).
 
-The column carries 2,899 um2 of capacitors (`make area`): 2,712 um2 of MIM, of which the CDS array
-takes 1,600 um2 and the OTA's Miller capacitor 493 um2, and 187 um2 of thin-oxide gates used as
-decoupling, sink-gate hold and S/H replica-gate capacitors.
+The column carries 2,965 um2 of capacitors (`make area`): 2,859 um2 of MIM, of which the CDS array
+takes 1,600 um2, the OTA's Miller capacitor 493 um2 and the S/H's two matched pairs 510 um2, and 106 um2
+of thin-oxide gates used as decoupling and sink-gate hold capacitors.
 
 ## Row timing
 
@@ -202,7 +234,7 @@ in the benches (`benches/row_driver.spice`).
 | TX | 2.8 to 3.4 | 2.5 V | charge transfer in the pixel |
 | clk | 3.9 to 4.4 | vdd | comparator strobe |
 | phi_g | 4.0 to 6.9 | vdd | feedback set from g8 |
-| phi_sh | 4.2 to 5.6 | vdd | follower gate on vsh |
+| phi_sh | 4.2 to 5.6 | vdd | follower gate on vsh, replica gate on vped |
 | phi_shd | 4.2 to 5.65 | vdd | C_H far plate on out_cds, then on vhr |
 | phi_bs | 7.0 to 7.8 | vpix | sink gate sampled from vbn |
 | phi_cal | 0.0 to 8.0 | vpix | calibration rows only, with SEL low; vcal steps by 0 or -60 mV at 2.8 us |
@@ -231,26 +263,31 @@ of its row to 4.2 us of the next.
 
 | bench | prints | simulated | CPU at tt |
 |---|---|---|---|
-| `readout` | errors, power_uw, zero_code_min, top_code_max, col_min_v, reset_level_v, hold_flat_uv, gate_min_v, cmp_in_min_v, fitted offsets and steps | 61.6 us to find the photocharges, then 17 rows, 140.3 us | 84.7 s |
-| `inl` | inl_g8_pct, inl_g1_pct | 19 rows at forced gain, 156.2 us | 63.8 s |
-| `cds_gain` | gain8, offset_g8_mv, offset_g1_mv | two columns, 24 us | 40.0 s |
-| `gain_offset_step` | offset_step_change_mv and the offsets at each reset level | three columns, 7.95 us then 24 us | 93.7 s |
-| `settle` | settle_ns, out_step_v, column_kick_mv | 13.6 us twice, at each of three temperatures | 83.2 s |
+| `readout` | errors, power_uw, zero_code_min, top_code_max, col_min_v, reset_level_v, hold_flat_uv, gate_min_v, cmp_in_min_v, fitted offsets and steps | 61.6 us to find the photocharges, then 17 rows, 140.3 us | 75.9 s * |
+| `inl` | inl_g8_pct, inl_g1_pct, inl_g8_top_mv, inl_g1_top_mv | a 3-row fit of the photocharges to each gain's top, then 19 rows at forced gain, 156.2 us, at reltol 1e-5 | 154.9 s * |
+| `cds_gain` | gain8 | one column, 21.6 us | 15.7 s * |
+| `gain_offset_step` | offset_step_change_mv and the offsets at each reset level | three columns, 7.95 us then 24 us | 66.6 s * |
+| `settle` | settle_ns, out_step_v, column_kick_mv | 13.6 us twice, at each of three temperatures | 118.7 s * |
 | `noise` | vn_in_uv, vn_column_uv, vn_amplifier_uv, vn_column_only_uv, the largest devices | AC and `.noise` runs from 10 Hz | 7.0 s |
 | `ota_loop` | pm_gain8_deg, pm_gain1_deg, pm_reset_deg | AC runs | 6.1 s |
-| `threshold` | decision_mv | 7.25 us a mismatch sample | 13.1 s |
+| `threshold` | decision_mv | 7.25 us a mismatch sample | 12.4 s * |
 | `bias_startup` | start_us, start_core_us, start_sink_us | 61 us and 1.1 ms | 3.1 s |
-| `sample_hold_block` | S/H gain, pedestal, INL, droop, leakage, follower headroom | 76.2 us | 4.0 s |
+| `sample_hold_block` | S/H gain, pedestal, INL, droop, leakage, follower headroom, supply_step_uv | 76.2 us, then three runs of 20.2 us for the supply steps at reltol 1e-5 | 13.0 s * |
 | `column_sink_block` | sink current, headroom, vcal gate resistance, recovery | 8 us and a DC sweep | 16.1 s |
 | `comparator_block` | gain-bit sequence, kickback, decision time | 40 us | 15.9 s |
-| `model` (command) | error_mv and the fitted parameters | OTA open loop, S/H sweep of 92 us, comparator staircase, calibration rows of 44.2 us, pixel transfer of 84.2 us, then Icarus | 76 s |
+| `supply_step` | vdd_step_uv, vpix_step_uv | seven runs of 20.2 us at reltol 1e-5 and a 1 ns step: no step, then 10 mV on vdd or vpix at three instants | 269.1 s * |
+| `bus_settle` | settle_ns | six runs of 20.2 us at reltol 1e-5 and a 1 ns step: dark and bright reads, each undisturbed and onto buses at 0.3 and 1.4 V | 236.7 s * |
+| `standby` | standby_ua, wake_row, cold_start_row | 16 us of standby then four rows, and a cold start of three rows | 43.4 s * |
+| `model` (command) | error_mv and the fitted parameters | OTA open loop, S/H sweep of 92 us, comparator staircase, calibration rows of 44.2 us, pixel transfer of 84.2 us, at reltol 1e-5, then Icarus | 105.4 s * |
 | `calibration` (command) | discontinuity_mv, residual_offset_uv, codes and coefficients | OTA open loop, S/H sweep, comparator staircase and calibration rows a mismatch sample, then Icarus | 41 s a sample |
 | `cal_bench` (command) | failures | Icarus, engine and 16 model columns | 1 s |
 | `cal_reset` (command) | unknown_outputs | Icarus, engine alone | 0.4 s |
 | `cal_flow` (command) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations | OpenROAD flow on two threads | 12 min wall, 21 min CPU |
 
-CPU times are from `scripts/bench_times.sh tt` at commit 9d8a1c1 (one thread each, signoff's own
-start-up included; `settle` runs three temperatures at tt). The `model` and `calibration` times are
+CPU times marked * are from single `signoff sim` runs at tt at commits 9ed43d8 and 4c035dd, one thread
+each, while other runs shared the machine, so they run high. The others are from `scripts/bench_times.sh
+tt` at commit 9d8a1c1 (one thread each, signoff's own start-up included; `settle` runs three
+temperatures at tt). The `model` and `calibration` times are
 the sums of their ngspice runs as their progress lines in the CI run of 5c18a9e print them, the Icarus
 benches' times are those of `benches/cal_logic.sh` alone, and the flow's are from a run of
 `flow/cal_flow.sh` with nothing beside it.
