@@ -188,7 +188,7 @@ alterparam step_track = 0
 alterparam step_hold = 0
 reset
 tran 5n 20.2u 0 5n
-linearize v(out) v(out_ref)
+linearize v(out) v(out_ref) v(vdd)
 set quiet = $curplot
 if length(time) ne last + 1 or abs(time[first] - 13.8u) > grid/2
   echo error: the interpolated grid does not cover the read window
@@ -198,9 +198,15 @@ foreach name step_track step_hold
   alterparam $name = 10m
   reset
   tran 5n 20.2u 0 5n
-  linearize v(out) v(out_ref)
+  linearize v(out) v(out_ref) v(vdd)
   if length(time) ne last + 1
     echo error: the supply runs have different grids
+    quit 1
+  end
+  * The supply must end 10 mV above the quiet run, or no step was applied.
+  let moved = v(vdd)[last] - {$quiet}.v(vdd)[last]
+  if abs(moved - 10m) > 1m
+    echo error: the supply did not step by 10 mV in run $name
     quit 1
   end
   let change = (v(out_ref) - v(out)) - ({$quiet}.v(out_ref) - {$quiet}.v(out))

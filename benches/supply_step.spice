@@ -34,7 +34,7 @@ Iph pd 0 pwl(0 0 10.9u 0 10.91u 66n 11.09u 66n 11.1u 0)
 * pixel, column line and the column under its row driver
 Xbench pd force_g1 force_g8 col out_cds g8 out out_ref gain8 vdd vpix 0 pixel_column
 
-.save v(out) v(out_ref) v(col) v(xbench.xpixel.fd)
+.save v(out) v(out_ref) v(col) v(xbench.xpixel.fd) v(vdd) v(vpix)
 
 .control
 * Each stepped run is compared with the run without a step on out_ref - out, over the read
@@ -60,7 +60,7 @@ let count = 0
 * run without a step
 reset
 tran $&grid $&tend
-linearize v(out) v(out_ref) v(col) v(xbench.xpixel.fd)
+linearize v(out) v(out_ref) v(col) v(xbench.xpixel.fd) v(vdd) v(vpix)
 set quiet = $curplot
 if length(time) ne last + 1 or abs(time[last] - tend) > grid/2 or abs(time[first] - tread) > grid/2
   echo error: the interpolated grid does not cover the read window
@@ -79,9 +79,20 @@ foreach name dd1 dd2 dd3 pix1 pix2 pix3
   alterparam $name = $&step
   reset
   tran $&grid $&tend
-  linearize v(out) v(out_ref) v(col) v(xbench.xpixel.fd)
+  linearize v(out) v(out_ref) v(col) v(xbench.xpixel.fd) v(vdd) v(vpix)
   if length(time) ne last + 1
     echo error: the two runs have different grids
+    quit 1
+  end
+  * The stepped supply must end 10 mV above the quiet run, or no step was applied.
+  let moved = 0
+  if count < 3
+    let moved = v(vdd)[last] - {$quiet}.v(vdd)[last]
+  else
+    let moved = v(vpix)[last] - {$quiet}.v(vpix)[last]
+  end
+  if abs(moved - step) > 1m
+    echo error: the supply did not step by 10 mV in run $name
     quit 1
   end
   let change = (v(out_ref) - v(out)) - ({$quiet}.v(out_ref) - {$quiet}.v(out))

@@ -532,10 +532,10 @@ Standby and trim
 
 With pd high the column draws 0.0043 uA at tt, 0.00024 uA at ss_cold and 1.2 uA at ff_hot from vdd and vpix
 together (``standby`` bench, averaged over 10 to 16 us of standby, limit 2 uA). The bench pixel's
-leakage on vpix is counted. The row driver and the levels are not. At ff_hot the current is off-state
-leakage of the comparator (0.59 uA), the OTA (0.36 uA), the S/H (0.26 uA) and the bias (0.07 uA). When
-pd falls at the start of a row, that row is lost as after power-up, and row 1 reads within 0.11 mV of
-the steady read at every corner (``wake_row``).
+leakage on vpix is counted. The row driver and the levels are not. At ff_hot the current is off-state leakage, most of it in
+the comparator, the OTA and the S/H by a per-block split of the ``standby`` bench made during design
+and not kept. When pd falls at the start of a row, that row is lost as after power-up, and row 1 reads
+within 0.4 mV of the steady read at every corner (``wake_row``, 0.37 mV at ss_cold in the CI run).
 
 trim1 and trim0 set the bias current in four steps of about 10%: codes 0 to 3 give 0.82, 0.89, 1.00
 and 1.10 of code 2 at every corner. A production test reads the column's idle vdd current at each code
@@ -581,5 +581,8 @@ Not covered
   (the flow's ``make lvs`` does not run as installed) and no gate-level simulation.
 - The crossing corners run outside CI, and two results there stand unmet (see above).
 - supply_step_vdd is open at tt (see Supply rejection).
+- The cold start of the ``standby`` bench holds the row driver and the levels at their idle levels
+  while vdd and vpix ramp, and vsh and vped, which hang under vdd, start near -1 V. A chip whose
+  phase logic and level generators ramp with vdd is not simulated.
 - The planted fault ``sh_load_narrow`` (S/H loads drawn 2 um wide) is no longer caught by
   ``model_match`` with seven load units, and stands as a listed miss.

@@ -116,7 +116,7 @@ Six planted faults are run in the same run, and five are caught:
 | fault | slip | caught by |
 |---|---|---|
 | `sh_attenuator_missing` | the S/H attenuation capacitor left out | `sh_full_scale` |
-| `replica_switch_missing` | the replica gate's sampling switch left out, so the replica gate follows vped after the hold | `sh_supply_step` (9.8 mV at tt in a single run) |
+| `replica_switch_missing` | the replica gate's sampling switch left out, so the replica gate follows vped after the hold | `sh_supply_step` (9.83 mV at ss_cold in the same run) |
 | `sh_load_narrow` | the S/H follower loads drawn 2 um wide | not caught: with seven load units `model_match` stays under 0.2 mV, listed as a miss in `signoff/pending` |
 | `cin_unit_on_p7` | one input capacitor unit of the array plan named as a 7C unit | LVS of the drawn array |
 | `cal_gain1_shift` | gain-1 results shifted left by 2 bits in place of 3 | `logic_bench` |
