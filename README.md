@@ -145,9 +145,10 @@ output at reltol 1e-4 and 1e-5. `model_match` moved by 0.37 of its limit and the
 the model and `inl` run at 1e-5, as `supply_step`, `bus_settle` and the S/H's supply runs do. Every other
 row moved by under 0.02 of its limit. The table is in `doc/design_notes.rst`.
 
-The CI run took 30 minutes of wall time for `.ci/run` on this 8-core machine and 152 CPU-minutes
-(`/usr/bin/time -v`), of which the engine's flow is about 20 CPU-minutes on two threads, so a 2-core
-machine needs about 81 minutes. Outside CI, the crossing runs (`make crossings` at commit 9ed43d8,
+The final CI run, of `.ci/run` on a clean clone at commit 5e523a4, which adds checks that each
+supply step reached its supply and printed exactly the same values, took 28 minutes of wall time on
+this 8-core machine and 154 CPU-minutes (`/usr/bin/time -v`), of which the engine's flow is about 20
+CPU-minutes on two threads, so a 2-core machine needs about 82 minutes. Outside CI, the crossing runs (`make crossings` at commit 9ed43d8,
 OTA and array extracted) read every row without error. They miss the power limit at three crossings
 at code 2 and the S/H's own supply step at one, as the design notes record. Column power at tt moves from
 328 to 486 uW as the resistors go from high to low at code 2. The CI run's readout prints 280 uW at
