@@ -64,12 +64,12 @@ module cal_bench;
     return 5000.0 + 1000.0 * (c % 5);
   endfunction
 
-  function automatic real loss8_of(input int c);
-    return 0.002 * (c % 4);
+  function automatic real cin8_of(input int c);
+    return 8.0 * (1.0 - 0.002 * (c % 4));
   endfunction
 
-  function automatic real loss1_of(input int c);
-    return 0.003 * (c % 3);
+  function automatic real cin1_of(input int c);
+    return 8.0 * (1.0 - 0.003 * (c % 3));
   endfunction
 
   function automatic real cf1_of(input int c);
@@ -82,10 +82,11 @@ module cal_bench;
 
   // closed-loop gain, as the model has it
   function automatic real loop_gain(input int c, input bit gain8);
-    real cf, beta;
+    real cin, cf, beta;
+    cin = gain8 ? cin8_of(c) : cin1_of(c);
     cf = gain8 ? 1.0 : cf1_of(c);
-    beta = cf / (8.0 + cf);
-    return (8.0 / cf) / (1.0 + 1.0 / (a0_of(c) * beta)) * (1.0 - (gain8 ? loss8_of(c) : loss1_of(c)));
+    beta = cf / (cin + cf);
+    return (cin / cf) / (1.0 + 1.0 / (a0_of(c) * beta));
   endfunction
 
   // ADC input in codes for a column-line step, S/H without curvature
@@ -180,7 +181,7 @@ module cal_bench;
     end
 
     column_model #(
-      .CF1(cf1_of(c)), .A0(a0_of(c)), .LOSS8(loss8_of(c)), .LOSS1(loss1_of(c)),
+      .CIN8(cin8_of(c)), .CIN1(cin1_of(c)), .CF1(cf1_of(c)), .A0(a0_of(c)),
       .VOS8(vos8_of(c)), .VOS1(vos1_of(c)), .CDS_HIGH(cds_high_of(c)),
       .PEDESTAL(pedestal_of(c)), .SH_GAIN(sh_gain_of(c))
     ) model (

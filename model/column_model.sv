@@ -2,16 +2,17 @@
 `timescale 1ns/1ps
 
 module column_model #(
-  // capacitor units of the CDS array, read from the netlist
-  parameter real CIN = 8.0,
+  // capacitance of the summing node to the input plates, to the output and to fixed nets, at
+  // each gain, from an AC run of the array
+  parameter real CIN8 = 8.0,
   parameter real CF8 = 1.0,
+  parameter real CP8 = 0.0,
+  parameter real CIN1 = 8.0,
   parameter real CF1 = 8.0,
-  parameter real CP = 0.0,
+  parameter real CP1 = 0.0,
 
-  // OTA open-loop gain and the fitted loss of the summing-node coupling
+  // OTA open-loop gain
   parameter real A0 = 1.0e4,
-  parameter real LOSS8 = 0.0,
-  parameter real LOSS1 = 0.0,
 
   // out_cds - vref at zero input, and its swing limits
   parameter real VOS8 = 0.0,
@@ -40,10 +41,10 @@ module column_model #(
 );
 
   // closed-loop gain of each feedback setting
-  function automatic real cds_gain(input real cf, input real loss);
+  function automatic real cds_gain(input real cin, input real cf, input real cp);
     real beta;
-    beta = cf / (CIN + cf + CP);
-    return (CIN / cf) / (1.0 + 1.0 / (A0 * beta)) * (1.0 - loss);
+    beta = cf / (cin + cf + cp);
+    return (cin / cf) / (1.0 + 1.0 / (A0 * beta));
   endfunction
 
   function automatic real clip(input real x, input real low, input real high);
@@ -72,9 +73,9 @@ module column_model #(
     step = v_reset - v_signal;
     decision = force_g8 ? 1'b1 : (force_g1 ? 1'b0 : (step < THRESHOLD));
     if (decision)
-      x = VOS8 + cds_gain(CF8, LOSS8) * step;
+      x = VOS8 + cds_gain(CIN8, CF8, CP8) * step;
     else
-      x = VOS1 + cds_gain(CF1, LOSS1) * step;
+      x = VOS1 + cds_gain(CIN1, CF1, CP1) * step;
     v_out = held(clip(x, CDS_LOW, CDS_HIGH));
     gain8 = decision;
     held_config = row_config;
