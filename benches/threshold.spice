@@ -6,14 +6,10 @@
 * of about 2 mV on a node, each flip a strobe near the trip point.
 .option method=gear reltol=1e-4
 
-* supplies and bias
-* The bias block has a supply of its own so that i(vdd) is the comparator's alone. Its other
-* outputs end in diodes like the blocks they feed.
+* supplies
+* The bias block has a supply of its own so that i(vdd) is the comparator's alone.
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
-Xbias vbn vbc ib_ota ib ib_sh 0 vddb 0 vddb 0 bias
-XMlo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMls ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference levels through 1 kOhm
 .param vreset = 1.65
@@ -39,10 +35,17 @@ Rfg8 force_g8_d force_g8 1k
 Vcol col_d 0 pwl(0 {vreset} 2.8u {vreset} 3.4u {vreset-0.040} 3.9u {vreset-0.050} 4.3u {vreset-0.058}
 + 6.8u {vreset-0.068} 7.2u {vreset-0.076} 7.25u {vreset-0.077})
 Rcol col_d col 5k
-Xline col 0 column_line
 
-* comparator
+* comparator after the column's devices ahead of it
+* Mismatch draws follow instance order, so the bench pixel (parked at 0 V), the line and the bias
+* come first as in the column run, and each sample's comparator is the one of that mismatched
+* column. The bias outputs of the OTA and S/H end in diodes like the blocks they feed.
+Xpixel 0 0 0 0 0 0 0 pixel
+Xline col 0 column_line
+Xbias vbn vbc ib_ota ib ib_sh 0 vddb 0 vddb 0 bias
 Xdut col vref vthr phi_az clk force_g1 force_g8 g8 ib vdd 0 comparator
+XMlo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMls ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * next-stage load on g8
 XL1N g8b g8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

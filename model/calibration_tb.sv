@@ -1,4 +1,4 @@
-// Calibration of one transistor column, then the model swept across the gain switch
+// Calibration of one transistor column, then its reads and the model across the gain switch
 `timescale 1ns/1ps
 `include "column_parameters.svh"
 
@@ -41,8 +41,10 @@ module calibration_tb;
 
   always #10 clk = ~clk;
 
-  // transistor codes of the four calibration rows, by configuration
-  integer code_zero8, code_step8, code_zero1, code_step1;
+  // transistor codes of the four calibration passes, eight rows each
+  localparam int PASS_ROWS = 8;
+  integer cal_code [4][PASS_ROWS];
+  integer pass_row [4];
 
   // sixteen model columns with the parameters of the transistor column
   real v_signal [COLUMNS];
@@ -68,20 +70,49 @@ module calibration_tb;
     end
   endgenerate
 
-  // code of one column as the ADC channel returns it
-  function automatic logic [11:0] returned_code(input int column);
-    case (held_config[column])
-      4'b1001: return 12'(code_zero8);
-      4'b1101: return 12'(code_step8);
-      4'b1010: return 12'(code_zero1);
-      4'b1110: return 12'(code_step1);
-      4'b0000: return code[column];
+  // pass of a calibration configuration, or -1
+  function automatic int pass_of(input logic [3:0] config_bits);
+    case (config_bits)
+      4'b1001: return 0;
+      4'b1101: return 1;
+      4'b1010: return 2;
+      4'b1110: return 3;
+      4'b0000: return -1;
       default: begin
-        $display("error: unexpected configuration %b", held_config[column]);
+        $display("error: unexpected configuration %b", config_bits);
         $fatal(1);
       end
     endcase
   endfunction
+
+  // code of one column as the ADC channel returns it
+  function automatic logic [11:0] returned_code(input int column);
+    int pass;
+    pass = pass_of(held_config[column]);
+    if (pass < 0)
+      return code[column];
+    return 12'(cal_code[pass][pass_row[pass] % PASS_ROWS]);
+  endfunction
+
+  // transistor reads, sixteen a line as code and gain bit
+  integer direct;
+  integer direct_count;
+  logic direct_open = 1'b0;
+  logic [11:0] direct_code [COLUMNS];
+  logic [COLUMNS-1:0] direct_gain8;
+
+  task automatic next_direct();
+    integer read_code, read_gain8;
+    for (int column = 0; column < COLUMNS; column++) begin
+      status = $fscanf(direct, "%d %d", read_code, read_gain8);
+      if (status != 2) begin
+        $display("error: direct_rows.txt is short at column %0d", column);
+        $fatal(1);
+      end
+      direct_code[column] = 12'(read_code);
+      direct_gain8[column] = read_gain8 != 0;
+    end
+  endtask
 
   // steps of the normal rows, sixteen a line
   integer sweep;
@@ -89,6 +120,7 @@ module calibration_tb;
   integer rows_done = 0;
   integer normal_rows = 0;
   integer sweep_count;
+  integer codes;
   real steps [COLUMNS];
   logic sweep_open = 1'b0;
   logic sweep_started = 1'b0;
@@ -113,6 +145,9 @@ module calibration_tb;
   logic [3:0] sampled_config [COLUMNS];
   real sampled_step [COLUMNS];
   real issued_step [COLUMNS];
+  integer sampled_direct;
+  integer issued_direct [COLUMNS];
+  integer direct_row = -1;
   event sampled;
 
   always @(sampled) begin
@@ -124,6 +159,7 @@ module calibration_tb;
       adc_config <= sampled_config[column];
       adc_column <= 4'(column);
       issued_step[column] = sampled_step[column];
+      issued_direct[column] = sampled_direct;
       @(posedge clk) adc_valid <= 1'b0;
       repeat (CONVERSION_CLOCKS - 1) @(posedge clk);
     end
@@ -138,11 +174,20 @@ module calibration_tb;
     #1 convert = 1'b1;
     #1;
     for (int column = 0; column < COLUMNS; column++) begin
-      sampled_code[column] = returned_code(column);
-      sampled_gain8[column] = gain8[column];
-      sampled_config[column] = held_config[column];
+      if (direct_open) begin
+        sampled_code[column] = direct_code[column];
+        sampled_gain8[column] = direct_gain8[column];
+        sampled_config[column] = 4'b0000;
+      end else begin
+        sampled_code[column] = returned_code(column);
+        sampled_gain8[column] = gain8[column];
+        sampled_config[column] = held_config[column];
+      end
       sampled_step[column] = steps[column];
     end
+    sampled_direct = direct_open ? direct_row : -1;
+    if (!direct_open && pass_of(held_config[0]) >= 0)
+      pass_row[pass_of(held_config[0])]++;
     convert = 1'b0;
     phi_sh = 1'b1;
     -> sampled;
@@ -150,19 +195,39 @@ module calibration_tb;
     rows_done = rows_done + 1;
   endtask
 
-  // corrected words, tagged with the step of their column's row
+  // corrected words, tagged with the step of their column's model row or the transistor read
   always @(posedge clk)
-    if (out_valid && sweep_started)
-      $display("corrected = %0d %.9f %0d %0d", out_column, issued_step[out_column], out_word,
-               out_gain8);
+    if (out_valid && sweep_started) begin
+      if (issued_direct[out_column] >= 0)
+        $display("direct = %0d %0d %0d %0d", issued_direct[out_column], out_column, out_word,
+                 out_gain8);
+      else
+        $display("corrected = %0d %.9f %0d %0d", out_column, issued_step[out_column], out_word,
+                 out_gain8);
+    end
 
   initial begin
-    if (!$value$plusargs("zero8=%d", code_zero8) || !$value$plusargs("step8=%d", code_step8) ||
-        !$value$plusargs("zero1=%d", code_zero1) || !$value$plusargs("step1=%d", code_step1) ||
-        !$value$plusargs("sweep_rows=%d", sweep_count)) begin
-      $display("error: the four calibration codes or the sweep length are not given");
+    if (!$value$plusargs("sweep_rows=%d", sweep_count) ||
+        !$value$plusargs("direct_rows=%d", direct_count)) begin
+      $display("error: the sweep or direct row counts are not given");
       $fatal(1);
     end
+    codes = $fopen("cal_codes.txt", "r");
+    if (codes == 0) begin
+      $display("error: no cal_codes.txt");
+      $fatal(1);
+    end
+    for (int pass = 0; pass < 4; pass++) begin
+      pass_row[pass] = 0;
+      for (int row = 0; row < PASS_ROWS; row++)
+        if ($fscanf(codes, "%d", cal_code[pass][row]) != 1) begin
+          $display("error: cal_codes.txt is short in pass %0d", pass);
+          $fatal(1);
+        end
+    end
+    $fclose(codes);
+    for (int column = 0; column < COLUMNS; column++)
+      issued_direct[column] = -1;
     for (int column = 0; column < COLUMNS; column++) begin
       v_signal[column] = V_RESET;
       steps[column] = 0.0;
@@ -197,7 +262,7 @@ module calibration_tb;
                read_k8, read_k1, read_flag8, read_flag1);
     end
 
-    // normal rows over the sweep, then two dark rows that flush the last codes out
+    // normal rows of the model over the sweep
     sweep = $fopen("sweep_rows.txt", "r");
     if (sweep == 0) begin
       $display("error: no sweep_rows.txt");
@@ -211,6 +276,21 @@ module calibration_tb;
       normal_rows = normal_rows + 1;
     end
     sweep_open = 1'b0;
+
+    // transistor reads, then two dark rows that flush the last codes out
+    direct = $fopen("direct_rows.txt", "r");
+    if (direct == 0) begin
+      $display("error: no direct_rows.txt");
+      $fatal(1);
+    end
+    for (int row = 0; row < direct_count; row++) begin
+      next_direct();
+      direct_row = row;
+      direct_open = 1'b1;
+      run_row();
+      normal_rows = normal_rows + 1;
+    end
+    direct_open = 1'b0;
     repeat (2) begin
       next_steps();
       run_row();

@@ -11,8 +11,9 @@ module column_model #(
   parameter real CF1 = 8.0,
   parameter real CP1 = 0.0,
 
-  // OTA open-loop gain
+  // OTA open-loop gain, and the coupling of its output onto its inverting input
   parameter real A0 = 1.0e4,
+  parameter real COTA = 0.0,
 
   // out_cds - vref at zero input, and its swing limits
   parameter real VOS8 = 0.0,
@@ -41,8 +42,9 @@ module column_model #(
 );
 
   // closed-loop gain of each feedback setting
-  function automatic real cds_gain(input real cin, input real cf, input real cp);
-    real beta;
+  function automatic real cds_gain(input real cin, input real cf_array, input real cp);
+    real cf, beta;
+    cf = cf_array + COTA;
     beta = cf / (cin + cf + cp);
     return (cin / cf) / (1.0 + 1.0 / (A0 * beta));
   endfunction

@@ -21,8 +21,9 @@ ADC_CODES = 4096
 CAL_STEP = 0.060
 PASSES = [("zero8", 8, 1), ("step8", 8, 2), ("zero1", 1, 3), ("step1", 1, 4)]
 
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+# column step of the bench pixel near 60 mV against its photocurrent, a + b I in mV and mV/nA,
+# from transfer runs of 0 to 72 nA at each corner (reltol 1e-4, slope of the top two rows)
+PIXEL_STEP = {"tt": (-0.34, 0.6562), "ss_cold": (-0.444, 0.575), "ff_hot": (-0.406, 0.7477)}
 
 
 class FitError(Exception):
@@ -58,86 +59,45 @@ def one(found, name, source="output"):
     return found[name][0][0]
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text)
-    if not match:
-        raise FitError(f"'{text}' is not a SPICE number")
-    value, suffix = match.groups()
-    scale = 1.0
-    if suffix:
-        key = suffix.lower()
-        if key.startswith("meg"):
-            scale = 1e6
-        elif key[0] in UNITS:
-            scale = UNITS[key[0]]
-        else:
-            raise FitError(f"'{text}' has an unknown scale")
-    return float(value) * scale
+def network(found, source="blocks_static"):
+    """Summing-node capacitance at each gain from the array's AC run: to the input plates, to the
+    output, and to every fixed net."""
+    result = {}
+    for gain in (8, 1):
+        cin = one(found, f"array_cin{gain}", source)
+        cf = one(found, f"array_cf{gain}", source)
+        total = one(found, f"array_ctotal{gain}", source)
+        if cin <= 0 or cf <= 0:
+            raise FitError(f"{source}: the summing node lacks its input or feedback at gain {gain}")
+        # a total under the sum of its parts by more than 1 fF is a broken run, not a parasitic
+        if total < cin + cf - 1e-15:
+            raise FitError(f"{source}: the summing node's total at gain {gain} is less than its parts")
+        result.update({f"cin{gain}": cin, f"cf{gain}": cf, f"cp{gain}": max(total - cin - cf, 0.0)})
+    return result
 
 
-def array_network(netlist, unit_farad, cell="cds_array"):
-    """Capacitance of the array's nets seen from the summing node, from a schematic or extracted
-    netlist: MIM devices by their area relative to one 10 x 10 um unit, other capacitors by value."""
-    if not os.path.isfile(netlist):
-        raise FitError(f"no netlist {netlist}")
-    lines = []
-    inside = False
-    with open(netlist) as handle:
-        for raw in handle:
-            line = raw.strip()
-            if line.startswith("+") and lines and inside:
-                lines[-1] += " " + line[1:].strip()
-                continue
-            words = line.split()
-            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-                inside = True
-                continue
-            if inside and words and words[0].lower() == ".ends":
-                break
-            if inside and words:
-                lines.append(line)
-    if not lines:
-        raise FitError(f"{netlist}: no subcircuit {cell}")
-
-    between = {}
-    for line in lines:
-        words = line.split()
-        name = words[0].lower()
-        if name.startswith("x") and MIM in words:
-            index = words.index(MIM)
-            if index != 3:
-                raise FitError(f"{netlist}: MIM line '{line}' does not have two plates")
-            size = dict(word.split("=", 1) for word in words[index + 1:] if "=" in word)
-            try:
-                area = spice_number(size["w"]) * spice_number(size["l"])
-            except KeyError:
-                raise FitError(f"{netlist}: MIM line '{line}' has no w or l")
-            value = area / 100.0 * unit_farad
-        elif name.startswith("c"):
-            if len(words) < 4:
-                raise FitError(f"{netlist}: capacitor line '{line}' is short")
-            value = spice_number(words[3])
-        else:
-            continue
-        plates = frozenset(words[1:3])
-        between[plates] = between.get(plates, 0.0) + value
-
-    def cap(a, b):
-        return between.get(frozenset((a, b)), 0.0)
-
-    cin = cap("sum", "top")
-    cf = cap("sum", "out")
-    c7 = cap("sum", "p7")
-    if cin <= 0 or cf <= 0 or c7 <= 0:
-        raise FitError(f"{netlist}: the summing node lacks Cin, C or 7C")
-    others = sum(value for plates, value in between.items()
-                 if "sum" in plates and not plates & {"top", "out", "p7"} and len(plates) == 2)
-    return {"cin": cin, "cf8": cf + cap("p7", "out"), "cf1": cf + c7, "cp": others}
+def closed_loop_gain(parameters, gain):
+    """CDS gain at one feedback setting with the OTA's finite gain and its own output-to-input
+    coupling in the feedback."""
+    cin, cf, cp = (parameters[f"{name}{gain}"] for name in ("cin", "cf", "cp"))
+    cf += parameters["cota"]
+    beta = cf / (cin + cf + cp)
+    return cin / cf / (1.0 + 1.0 / (parameters["a0"] * beta))
 
 
-def ideal_gain(network, cf, a0):
-    beta = cf / (network["cin"] + cf + network["cp"])
-    return network["cin"] / cf / (1.0 + 1.0 / (a0 * beta))
+def cds_offsets(points, parameters):
+    """out_cds - vref at zero input for each gain, from the CDS amplifier's zero-input cycles:
+    row 1 at gain 8 and row 2 at gain 1, each less its gain times any column step."""
+    rows = {int(row): (x, step) for row, x, step in points}
+    if sorted(rows) != [1, 2] or len(points) != 2:
+        raise FitError("the zero-input cycles are not rows 1 and 2")
+    result = {}
+    for row, gain in ((1, 8), (2, 1)):
+        x, step = rows[row]
+        if abs(step) > 0.001:
+            raise FitError(f"the column moved {1000 * step:.2f} mV in the gain-{gain} zero cycle")
+        result[f"vos{gain}"] = x - closed_loop_gain(parameters, gain) * step
+    return result
 
 
 def sh_parameters(points):
@@ -227,13 +187,21 @@ def calibration_rows(waves, vdd):
     return rows
 
 
-def column_parameters(rows, network, a0):
-    """Offsets and gains of this column from its own calibration rows."""
-    result = {}
-    for gain, cf in ((8, "cf8"), (1, "cf1")):
-        zero, step = rows[f"zero{gain}"], rows[f"step{gain}"]
-        measured = (step["x"] - zero["x"]) / (step["step"] - zero["step"])
-        result[f"gain{gain}"] = measured
-        result[f"vos{gain}"] = zero["x"] - measured * zero["step"]
-        result[f"loss{gain}"] = 1.0 - measured / ideal_gain(network, network[cf], a0)
-    return result
+def photocurrents(corner, steps):
+    """Photocurrents (A) of the bench pixel for column steps (V) at a corner."""
+    if corner not in PIXEL_STEP:
+        raise FitError(f"no pixel conversion for the corner {corner}")
+    offset, slope = PIXEL_STEP[corner]
+    currents = []
+    for step in steps:
+        if step < 0 or step > 0.1:
+            raise FitError(f"a column step of {1000 * step:.1f} mV is outside the pixel table")
+        currents.append(0.0 if step == 0 else max(1000 * step - offset, 0.0) / slope * 1e-9)
+    return currents
+
+
+def write_currents(path, names, currents):
+    """.param lines of the photocurrents for a deck to include."""
+    with open(path, "w") as handle:
+        for name, current in zip(names, currents):
+            handle.write(f".param {name}={current:.6e}\n")

@@ -14,7 +14,10 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import fit  # noqa: E402
 from readout_post import load, ReadoutError  # noqa: E402
 
+DECKS = os.path.join(HERE, "decks")
 TRANSFER_ROWS = 9
+TRANSFER_MARGIN = 0.003
+NETWORK_FIGURES = [f"array_{name}{gain}" for gain in (8, 1) for name in ("cin", "cf", "ctotal")]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -25,7 +28,7 @@ setcs sourcepath = ( $sourcepath '{root}' )
 
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise fit.FitError("not run by signoff: " + ", ".join(missing) + " unset")
@@ -62,45 +65,56 @@ def run_deck(env, name, body_path, wanted):
     return fit.figures(result.stdout, wanted, name)
 
 
-def fit_blocks(env):
-    """Model parameters of the OTA, the array, the S/H and the comparator from block runs at
-    this corner."""
-    ota = run_deck(env, "ota_open_loop", os.path.join(HERE, "decks", "ota_open_loop.spice"),
-                   ["ota_a0", "unit_f", "ota_out_high_v", "ota_out_low_v"])
-    a0 = fit.one(ota, "ota_a0", "ota_open_loop")
-    unit = fit.one(ota, "unit_f", "ota_open_loop")
-    vref = 0.75
-    parameters = {"a0": a0, "unit_f": unit,
-                  "cds_high": fit.one(ota, "ota_out_high_v", "ota_open_loop") - vref,
-                  "cds_low": fit.one(ota, "ota_out_low_v", "ota_open_loop") - vref}
-    network = fit.array_network(env["SIGNOFF_NETLIST"], unit)
-    parameters.update(network)
+def run_threshold(env):
+    """The comparator's trip point, from the decision bench's own deck."""
+    found = run_deck(env, "threshold", os.path.join(ROOT, "benches", "threshold.spice"),
+                     ["decision_mv"])
+    return fit.one(found, "decision_mv", "threshold") / 1000.0
 
-    sweep = run_deck(env, "sh_sweep", os.path.join(HERE, "decks", "sh_sweep.spice"), ["sh_point"])
+
+def fit_blocks(env):
+    """Model parameters of the OTA, the array, the S/H, the comparator and the CDS amplifier's
+    offsets, each from a run of that block at this corner."""
+    static = run_deck(env, "blocks_static", os.path.join(DECKS, "blocks_static.spice"),
+                      ["ota_a0", "ota_feedback_f", "ota_out_high_v", "ota_out_low_v"] +
+                      NETWORK_FIGURES)
+    vref = 0.75
+    parameters = {"a0": fit.one(static, "ota_a0", "blocks_static"),
+                  "cota": fit.one(static, "ota_feedback_f", "blocks_static"),
+                  "cds_high": fit.one(static, "ota_out_high_v", "blocks_static") - vref,
+                  "cds_low": fit.one(static, "ota_out_low_v", "blocks_static") - vref}
+    parameters.update(fit.network(static))
+
+    sweep = run_deck(env, "blocks_sh", os.path.join(DECKS, "blocks_sh.spice"), ["sh_point"])
     if "sh_point" not in sweep:
-        raise fit.FitError("sh_sweep: no sh_point lines")
+        raise fit.FitError("blocks_sh: no sh_point lines")
     parameters.update(fit.sh_parameters(sweep["sh_point"]))
 
-    threshold = run_deck(env, "threshold", os.path.join(ROOT, "benches", "threshold.spice"),
-                         ["decision_mv"])
-    parameters["threshold"] = fit.one(threshold, "decision_mv", "threshold") / 1000.0
+    parameters["threshold"] = run_threshold(env)
+
+    cycles = run_deck(env, "blocks_cds", os.path.join(DECKS, "blocks_cds.spice"), ["cds_zero"])
+    parameters.update(fit.cds_offsets(cycles.get("cds_zero", []), parameters))
     return parameters
 
 
-def column_rows(env, parameters):
-    """Calibration rows of the column through its vcal gate: offsets and gains at out_cds."""
-    run_deck(env, "calibration_rows", os.path.join(HERE, "decks", "calibration_rows.spice"), [])
-    waves = load(os.path.join(env["SIGNOFF_DIR"], "calibration_rows.dat"),
-                 ["col", "out_cds", "vref", "out", "out_ref", "gain8"])
-    rows = fit.calibration_rows(waves, float(env["SIGNOFF_VDD"]))
-    network = {name: parameters[name] for name in ("cin", "cf8", "cf1", "cp")}
-    parameters.update(fit.column_parameters(rows, network, parameters["a0"]))
-    return rows
+def transfer_steps(threshold):
+    """Column steps of the transfer rows, dark to 3 mV under the decision."""
+    top = threshold - TRANSFER_MARGIN
+    return [top * row / (TRANSFER_ROWS - 1) for row in range(TRANSFER_ROWS)]
+
+
+def check_top(records, threshold):
+    """The top transfer row must land within 1 mV of 3 mV under the decision."""
+    top = records[-1]["reset"] - records[-1]["signal"]
+    if abs(threshold - TRANSFER_MARGIN - top) > 0.001:
+        raise fit.FitError(f"the top transfer row stepped the column by {1000 * top:.2f} mV, "
+                           f"not {1000 * (threshold - TRANSFER_MARGIN):.2f} mV")
+    return top
 
 
 def sv_parameters(parameters):
-    names = {"CIN": "cin", "CF8": "cf8", "CF1": "cf1", "CP": "cp", "A0": "a0",
-             "LOSS8": "loss8", "LOSS1": "loss1", "VOS8": "vos8", "VOS1": "vos1",
+    names = {"CIN8": "cin8", "CF8": "cf8", "CP8": "cp8", "CIN1": "cin1", "CF1": "cf1",
+             "CP1": "cp1", "A0": "a0", "COTA": "cota", "VOS8": "vos8", "VOS1": "vos1",
              "CDS_LOW": "cds_low", "CDS_HIGH": "cds_high", "PEDESTAL": "pedestal",
              "SH_GAIN": "sh_gain", "SH_C2": "sh_c2", "SH_C3": "sh_c3",
              "THRESHOLD": "threshold"}
@@ -137,12 +151,17 @@ def main():
         handle.write(SPICEINIT.format(root=ROOT))
 
     parameters = fit_blocks(env)
-    column_rows(env, parameters)
 
-    run_deck(env, "column_transfer", os.path.join(HERE, "decks", "column_transfer.spice"), [])
+    # whole column over the gain-8 range, then the model on the same column levels
+    threshold = parameters["threshold"]
+    currents = fit.photocurrents(env["SIGNOFF_CORNER"], transfer_steps(threshold))
+    fit.write_currents(os.path.join(env["SIGNOFF_DIR"], "transfer_charges.spice"),
+                       [f"q{row}" for row in range(1, TRANSFER_ROWS + 1)], currents)
+    run_deck(env, "column_transfer", os.path.join(DECKS, "column_transfer.spice"), [])
     waves = load(os.path.join(env["SIGNOFF_DIR"], "column_transfer.dat"),
                  ["col", "out", "out_ref", "gain8"])
     records = fit.transfer_rows(waves, TRANSFER_ROWS, vdd)
+    top = check_top(records, threshold)
     outputs = run_model(env, parameters, [(r["reset"], r["signal"]) for r in records])
     error, row = fit.transfer_error(records, outputs)
 
@@ -151,16 +170,18 @@ def main():
         mean = 1000 * float(record["held"].mean())
         print(f"row {record['row']}: column step {step:.3f} mV, transistors {mean:.3f} mV, "
               f"model {1000 * v_out:.3f} mV")
-    print(f"cap_ratio8 = {parameters['cin'] / parameters['cf8']:.5f}")
+    print(f"cap_ratio8 = {parameters['cin8'] / parameters['cf8']:.5f}")
+    print(f"cap_ratio1 = {parameters['cin1'] / parameters['cf1']:.5f}")
     print(f"ota_a0 = {parameters['a0']:.1f}")
-    print(f"gain8_fit = {parameters['gain8']:.5f}")
-    print(f"gain1_fit = {parameters['gain1']:.5f}")
-    print(f"loss8_pct = {100 * parameters['loss8']:.4f}")
+    print(f"ota_feedback_ff = {1e15 * parameters['cota']:.4f}")
+    print(f"gain8_model = {fit.closed_loop_gain(parameters, 8):.5f}")
+    print(f"gain1_model = {fit.closed_loop_gain(parameters, 1):.5f}")
     print(f"vos8_mv = {1000 * parameters['vos8']:.3f}")
     print(f"vos1_mv = {1000 * parameters['vos1']:.3f}")
-    print(f"sh_gain_fit = {parameters['sh_gain']:.5f}")
-    print(f"pedestal_fit_mv = {1000 * parameters['pedestal']:.3f}")
-    print(f"threshold_fit_mv = {1000 * parameters['threshold']:.3f}")
+    print(f"sh_gain = {parameters['sh_gain']:.5f}")
+    print(f"pedestal_mv = {1000 * parameters['pedestal']:.3f}")
+    print(f"threshold_mv = {1000 * threshold:.3f}")
+    print(f"top_step_mv = {1000 * top:.3f}")
     print(f"worst_row = {row}")
     print(f"error_mv = {1000 * error:.4f}")
     return 0

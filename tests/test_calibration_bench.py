@@ -22,7 +22,7 @@ def corrected(jump_mv=0.0, offset_uv=0.0, threshold=THRESHOLD, switch=None):
     for step in bench.sweep_steps(threshold).ravel():
         gain8 = step < switch
         volts = step + offset_uv * 1e-6 + (0 if gain8 else jump_mv * 1e-3)
-        words.append((step, round(volts / bench.WORD), int(gain8)))
+        words.append((step, max(round(volts / bench.WORD), -bench.BLACK_LEVEL), int(gain8)))
     return words
 
 
@@ -53,9 +53,13 @@ class Figures(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             bench.corrected_figures(corrected(switch=THRESHOLD - 0.003), THRESHOLD)
 
+    def test_black_level_keeps_negative_dark_words(self):
+        _, offset = bench.corrected_figures(corrected(offset_uv=-2000), THRESHOLD)
+        self.assertAlmostEqual(offset, -2000e-6, delta=10e-6)
+
     def test_saturated_dark_end_fails(self):
         with self.assertRaises(fit.FitError):
-            bench.corrected_figures(corrected(offset_uv=-2000), THRESHOLD)
+            bench.corrected_figures(corrected(offset_uv=-6000), THRESHOLD)
 
     def test_missing_or_short_input_fails(self):
         with self.assertRaises(fit.FitError):
@@ -105,26 +109,10 @@ class Rows(unittest.TestCase):
     def test_known_column(self):
         rows = fit.calibration_rows(self.waves(), 1.8)
         self.assertAlmostEqual(rows["step8"]["step"], 0.06, places=9)
-        network = {"cin": 8.0, "cf8": 1.0, "cf1": 8.0, "cp": 0.0}
-        result = fit.column_parameters(rows, network, 1e12)
-        for gain in (8, 1):
-            self.assertAlmostEqual(result[f"gain{gain}"], self.GAIN[gain], places=6)
-            self.assertAlmostEqual(result[f"vos{gain}"], self.OFFSET[gain], places=9)
-        sh = bench.sh_column(rows, self.SH)
-        self.assertAlmostEqual(sh["pedestal"], 0.028, places=6)
-        self.assertAlmostEqual(sh["sh_gain"], 0.8, places=6)
+        self.assertAlmostEqual(rows["zero1"]["x"], self.OFFSET[1], places=9)
         x = self.OFFSET[8] + self.GAIN[8] * 0.06
+        self.assertAlmostEqual(rows["step8"]["x"], x, places=9)
         self.assertEqual(rows["step8"]["code"], int(fit.held(self.SH, x) / 0.6 * 4096))
-
-    def test_finite_gain_enters_the_loss(self):
-        # beta_8 = 1/9, so A0 = 900 takes 1% off the ideal gain of 8
-        self.GAIN = {8: 8 / 1.01, 1: 1.0}
-        rows = fit.calibration_rows(self.waves(), 1.8)
-        network = {"cin": 8.0, "cf8": 1.0, "cf1": 8.0, "cp": 0.0}
-        result = fit.column_parameters(rows, network, 900)
-        self.assertAlmostEqual(result["loss8"], 0.0, places=9)
-        result = fit.column_parameters(rows, network, 1e12)
-        self.assertAlmostEqual(result["loss8"], 1 - 1 / 1.01, places=9)
 
     def test_wrong_forced_gain_fails(self):
         with self.assertRaises(fit.FitError):
@@ -133,6 +121,65 @@ class Rows(unittest.TestCase):
     def test_wrong_step_fails(self):
         with self.assertRaises(fit.FitError):
             fit.calibration_rows(self.waves(step60=0.03), 1.8)
+
+
+def reads(jump_mv=0.0, dark_uv=0.0, threshold=THRESHOLD, offsets=(-0.0035, -0.0015, 0.0015, 0.0035)):
+    """Corrected transistor reads on the ideal line, gain 1 lifted by the jump."""
+    result = []
+    for gain in (8, 1):
+        for offset in offsets:
+            step = threshold + offset
+            volts = step + (jump_mv * 1e-3 if gain == 1 else 0.0)
+            for _ in range(bench.READS):
+                result.append(("pixel", step, gain, round(volts / bench.WORD)))
+    for _ in range(2 * bench.READS):
+        result.append(("dark", 0.0001, 8, max(round(dark_uv * 1e-6 / bench.WORD),
+                                             -bench.BLACK_LEVEL)))
+    return result
+
+
+class Transistor(unittest.TestCase):
+    def test_no_jump(self):
+        jump, dark = bench.transistor_figures(reads(), THRESHOLD)
+        self.assertLess(abs(jump), 20e-6)
+        self.assertLess(abs(dark), 10e-6)
+
+    def test_known_jump_both_signs_and_dark_level(self):
+        jump, dark = bench.transistor_figures(reads(jump_mv=0.7, dark_uv=80), THRESHOLD)
+        self.assertAlmostEqual(jump, 0.7e-3, delta=20e-6)
+        self.assertAlmostEqual(dark, 80e-6, delta=10e-6)
+        jump, dark = bench.transistor_figures(reads(jump_mv=-0.3, dark_uv=-150), THRESHOLD)
+        self.assertAlmostEqual(jump, -0.3e-3, delta=20e-6)
+        self.assertAlmostEqual(dark, -150e-6, delta=10e-6)
+
+    def test_rows_away_from_the_decision_or_one_sided_fail(self):
+        with self.assertRaises(fit.FitError):
+            bench.transistor_figures(reads(offsets=(-0.006, -0.0015, 0.0015, 0.0035)), THRESHOLD)
+        with self.assertRaises(fit.FitError):
+            bench.transistor_figures(reads(offsets=(0.001, 0.0015, 0.0025, 0.0035)), THRESHOLD)
+
+    def test_saturated_dark_or_too_few_reads_fail(self):
+        with self.assertRaises(fit.FitError):
+            bench.transistor_figures(reads(dark_uv=-6000), THRESHOLD)
+        with self.assertRaises(fit.FitError):
+            bench.transistor_figures(reads()[:3], THRESHOLD)
+        with self.assertRaises(fit.FitError):
+            bench.transistor_figures([read for read in reads() if read[0] == "pixel"], THRESHOLD)
+
+
+class Noise(unittest.TestCase):
+    def test_seeded_and_sized(self):
+        first = bench.noisy_codes(0.3, 6.4, 110e-6, np.random.default_rng([1, 3]))
+        again = bench.noisy_codes(0.3, 6.4, 110e-6, np.random.default_rng([1, 3]))
+        self.assertEqual(first, again)
+        self.assertEqual(len(first), bench.READS)
+        quiet = bench.noisy_codes(0.3, 6.4, 0.0, np.random.default_rng(1))
+        self.assertEqual(quiet, [fit.adc_code(0.3)] * bench.READS)
+        # 110 uV at the column is 4.8 codes rms at the output through a slope of 6.4
+        rng = np.random.default_rng(5)
+        codes = np.concatenate([bench.noisy_codes(0.3, 6.4, 110e-6, rng) for _ in range(50)])
+        self.assertGreater(np.std(codes), 4.0)
+        self.assertLess(np.std(codes), 5.6)
 
 
 class Sweep(unittest.TestCase):

@@ -35,32 +35,73 @@ class Figures(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.one({"ota_a0": [[1.0], [2.0]]}, "ota_a0")
 
-    def test_spice_numbers(self):
-        self.assertAlmostEqual(fit.spice_number("1.5f"), 1.5e-15)
-        self.assertAlmostEqual(fit.spice_number("2meg"), 2e6)
-        self.assertAlmostEqual(fit.spice_number("7.8197e-14"), 7.8197e-14)
-        with self.assertRaises(fit.FitError):
-            fit.spice_number("3q")
-
 
 class Network(unittest.TestCase):
-    def test_known_array(self):
-        network = fit.array_network(os.path.join(CASES, "model_array.spice"), UNIT)
-        self.assertAlmostEqual(network["cin"], 8 * UNIT + 80e-15)
-        self.assertAlmostEqual(network["cf8"], UNIT + 10e-15 + 2e-15)
-        self.assertAlmostEqual(network["cf1"], UNIT + 10e-15 + 7 * UNIT)
-        self.assertAlmostEqual(network["cp"], 50.5e-15)
+    def figures(self, **changes):
+        values = {"array_cin8": 1.75e-12, "array_cf8": 0.22e-12, "array_ctotal8": 2.1e-12,
+                  "array_cin1": 1.73e-12, "array_cf1": 1.73e-12, "array_ctotal1": 3.5e-12}
+        values.update(changes)
+        return {name: [[value]] for name, value in values.items() if value is not None}
 
-    def test_missing_feedback_fails(self):
-        with self.assertRaises(fit.FitError):
-            fit.array_network(os.path.join(CASES, "model_array_no_feedback.spice"), UNIT)
+    def test_known_network(self):
+        result = fit.network(self.figures())
+        self.assertAlmostEqual(result["cin8"], 1.75e-12)
+        self.assertAlmostEqual(result["cf8"], 0.22e-12)
+        self.assertAlmostEqual(result["cp8"], 0.13e-12)
+        self.assertAlmostEqual(result["cp1"], 0.04e-12)
 
-    def test_missing_file_or_cell_fails(self):
+    def test_missing_or_broken_run_fails(self):
         with self.assertRaises(fit.FitError):
-            fit.array_network(os.path.join(CASES, "no_such_netlist.spice"), UNIT)
+            fit.network(self.figures(array_cf1=None))
         with self.assertRaises(fit.FitError):
-            fit.array_network(os.path.join(CASES, "model_array.spice"), UNIT, cell="ota")
+            fit.network(self.figures(array_cin8=0.0))
+        with self.assertRaises(fit.FitError):
+            fit.network(self.figures(array_ctotal8=1.9e-12))
 
+    def test_closed_loop_gain(self):
+        # beta_8 = 1/9, so A0 = 900 takes 1% off the ideal gain of 8
+        parameters = {"cin8": 8.0, "cf8": 1.0, "cp8": 0.0, "a0": 900.0, "cota": 0.0}
+        self.assertAlmostEqual(fit.closed_loop_gain(parameters, 8), 8 / 1.01, places=9)
+        # the OTA's own coupling adds to the feedback: 0.1 units take 10% off at high A0
+        parameters.update(a0=1e15, cota=0.1)
+        self.assertAlmostEqual(fit.closed_loop_gain(parameters, 8), 8 / 1.1, places=9)
+
+    def test_offsets_take_out_the_column_step(self):
+        parameters = {"cin8": 8.0, "cf8": 1.0, "cp8": 0.0, "cin1": 8.0, "cf1": 8.0, "cp1": 0.0,
+                      "a0": 1e15, "cota": 0.0}
+        result = fit.cds_offsets([[1, 0.0090, 0.0001], [2, 0.0012, -0.0002]], parameters)
+        self.assertAlmostEqual(result["vos8"], 0.0090 - 8 * 0.0001, places=12)
+        self.assertAlmostEqual(result["vos1"], 0.0012 + 0.0002, places=12)
+        result = fit.cds_offsets([[2, 0.0012, 0.0], [1, 0.0090, 0.0]], parameters)
+        self.assertAlmostEqual(result["vos8"], 0.0090, places=12)
+
+    def test_offsets_missing_row_or_moving_column_fail(self):
+        parameters = {"cin8": 8.0, "cf8": 1.0, "cp8": 0.0, "cin1": 8.0, "cf1": 8.0, "cp1": 0.0,
+                      "a0": 1e15, "cota": 0.0}
+        with self.assertRaises(fit.FitError):
+            fit.cds_offsets([[1, 0.009, 0.0]], parameters)
+        with self.assertRaises(fit.FitError):
+            fit.cds_offsets([[1, 0.009, 0.0], [1, 0.009, 0.0]], parameters)
+        with self.assertRaises(fit.FitError):
+            fit.cds_offsets([[1, 0.009, 0.002], [2, 0.001, 0.0]], parameters)
+
+
+class Photocurrents(unittest.TestCase):
+    def test_known_currents(self):
+        offset, slope = fit.PIXEL_STEP["tt"]
+        currents = fit.photocurrents("tt", [0.0, 0.060])
+        self.assertEqual(currents[0], 0.0)
+        self.assertAlmostEqual(offset + slope * currents[1] * 1e9, 60.0, places=9)
+        self.assertGreater(fit.photocurrents("ss_cold", [0.06])[0],
+                           fit.photocurrents("ff_hot", [0.06])[0])
+
+    def test_unknown_corner_or_step_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.photocurrents("nokit_corner", [0.06])
+        with self.assertRaises(fit.FitError):
+            fit.photocurrents("tt", [0.2])
+        with self.assertRaises(fit.FitError):
+            fit.photocurrents("tt", [-0.001])
 
 class SampleHold(unittest.TestCase):
     def test_known_cubic(self):

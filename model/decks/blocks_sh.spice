@@ -1,12 +1,9 @@
 * S/H DC transfer
 
+.include benches/pixel.spice
+
 * supplies
 Vdd vdd 0 {vdd}
-
-* bias with diode loads in place of the other blocks it feeds
-Xbias vbn vbc ib_ota ib_cmp ib_sh 0 vdd 0 vdd 0 bias
-XMlo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlc ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * levels through 1 kOhm, as the row driver sets them
 Vref_src ref_src 0 0.75
@@ -41,8 +38,18 @@ Vin in_drive 0 pwl(0 0.75
 + 84.3u 0.75 84.5u 1.05 88.2u 1.05 88.3u 0.75)
 Rin in_drive in 1k
 
-* block under test with its bus loads
+* Mismatch draws follow instance order, so the column's devices come first in the column run's
+* order (pixel, line, bias, comparator, S/H) and this column's S/H draws its own mismatch. The
+* comparator is parked at 0 V.
+Xpixel 0 0 0 0 0 0 0 pixel
+Xline 0 0 column_line
+Xbias vbn vbc ib_ota ib_cmp ib_sh 0 vdd 0 vdd 0 bias
+Xcmp 0 0 0 0 0 0 0 0 0 0 0 comparator
 Xsh in vhr vsh vped phi_sh phi_shd g8 out out_ref gain8 ib_sh vdd 0 sample_hold
+
+* bias outputs of the OTA and comparator end in diodes like the blocks they feed, then the bus loads
+XMlo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlc ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCbus out 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCbusref out_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
