@@ -41,6 +41,11 @@ module cal_bench;
   localparam int NAMED = 1;
   localparam int OVERRANGE = 2;
   localparam int BELOW = 3;
+  localparam int DARK = 4;
+  localparam int TOP = 5;
+
+  // black level of the last case, in output words
+  localparam int BLACK_LEVEL = 1701;
 
   // Column parameters
 
@@ -151,6 +156,7 @@ module cal_bench;
   logic [14:0] read_offset8, read_offset1;
   logic [15:0] read_k8, read_k1;
   logic        read_flag8, read_flag1;
+  logic [11:0] black_level = '0;
 
   cal_engine #(.COLUMNS(COLUMNS)) engine (
     .clk(clk), .rst_n(rst_n), .start(start), .row_start(row_start),
@@ -159,7 +165,8 @@ module cal_bench;
     .adc_column(adc_column_in),
     .out_valid(out_valid), .out_word(out_word), .out_gain8(out_gain8), .out_column(out_column),
     .read_column(read_column), .read_offset8(read_offset8), .read_offset1(read_offset1),
-    .read_k8(read_k8), .read_k1(read_k1), .read_flag8(read_flag8), .read_flag1(read_flag1)
+    .read_k8(read_k8), .read_k1(read_k1), .read_flag8(read_flag8), .read_flag1(read_flag1),
+    .black_level(black_level)
   );
 
   // Columns, driven by the engine's row configuration
@@ -296,6 +303,9 @@ module cal_bench;
   int  queue_code [QUEUE];
   real queue_step [QUEUE];
   int  queue_kind [QUEUE];
+  int  queue_old [QUEUE];
+  int  queue_black [QUEUE];
+  bit  queue_dark [QUEUE];
   int  queue_head = 0;
   int  queue_tail = 0;
   int  words_checked = 0;
@@ -303,18 +313,23 @@ module cal_bench;
   int  top_codes_seen = 0;
   real worst_error_uv [2];
   real worst_share [2];
+  int  lifted_exact = 0;
+  int  dark_lifted = 0;
+  int  top_lifted = 0;
+  int  top_exact = 0;
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
   endfunction
 
-  function automatic int corrected(input int code, input int offset, input int k, input bit gain8);
+  // The level below the offset is kept, so the black level lifts dark noise above word 0.
+  function automatic int corrected(input int code, input int offset, input int k, input bit gain8,
+                                   input int black);
     longint level, word;
     level = 8 * code - offset;
-    if (level < 0)
-      level = 0;
-    word = gain8 ? (level * k + (64'd1 << 16)) >>> 17 : (level * k + (64'd1 << 13)) >>> 14;
-    return word > TOP_WORD ? TOP_WORD : int'(word);
+    word = gain8 ? (level * k + 65536) >>> 17 : (level * k + 8192) >>> 14;
+    word += black;
+    return word < 0 ? 0 : (word > TOP_WORD ? TOP_WORD : int'(word));
   endfunction
 
   // Conversion of one column, then its code on the engine's input for one clock
@@ -358,7 +373,11 @@ module cal_bench;
       end
     end else begin
       g = held_gain8[c] ? 0 : 1;
-      queue_word[queue_tail] = corrected(code, expect_offset[g][c], expect_k[g][c], held_gain8[c]);
+      queue_word[queue_tail] = corrected(code, expect_offset[g][c], expect_k[g][c], held_gain8[c],
+                                         black_level);
+      queue_old[queue_tail] = corrected(code, expect_offset[g][c], expect_k[g][c], held_gain8[c], 0);
+      queue_black[queue_tail] = black_level;
+      queue_dark[queue_tail] = 8 * code < expect_offset[g][c];
       queue_column[queue_tail] = c;
       queue_gain8[queue_tail] = held_gain8[c];
       queue_code[queue_tail] = code;
@@ -445,6 +464,8 @@ module cal_bench;
     check(word == queue_word[queue_head],
           $sformatf("column %0d code %0d gave word %0d, expected %0d",
                     c, queue_code[queue_head], word, queue_word[queue_head]));
+    if (queue_black[queue_head] != 0)
+      check_black(word, c);
     g = gain8 ? 0 : 1;
     if (expect_flag[g][c])
       return;
@@ -453,7 +474,7 @@ module cal_bench;
     // signal and one word of rounding bounds the quantization of a noiseless 8-row calibration.
     case (queue_kind[queue_head])
       NAMED: begin
-        target = queue_step[queue_head] * WORD_PER_VOLT;
+        target = queue_step[queue_head] * WORD_PER_VOLT + queue_black[queue_head];
         tolerance = 1.5 * step_volts_per_code[g][c] * (1.0 + queue_step[queue_head] / CAL_STEP)
                     * WORD_PER_VOLT + 1.0;
         named_checked++;
@@ -475,8 +496,40 @@ module cal_bench;
         check(word == 0, $sformatf("column %0d code %0d below the offset gave word %0d",
                                    c, queue_code[queue_head], word));
       end
+      DARK: begin
+        check(queue_dark[queue_head], $sformatf("column %0d dark code %0d is not below its offset %0d",
+                                                c, queue_code[queue_head], expect_offset[g][c]));
+        check(word > 0 && word < queue_black[queue_head],
+              $sformatf("column %0d dark code %0d gave word %0d, not between 0 and the black level %0d",
+                        c, queue_code[queue_head], word, queue_black[queue_head]));
+      end
       default: ;
     endcase
+  endtask
+
+  // Words under a black level against the word without it
+  task automatic check_black(input int word, input int c);
+    int old, black;
+    old = queue_old[queue_head];
+    black = queue_black[queue_head];
+    if (old > 0 && old + black <= TOP_WORD) begin
+      lifted_exact++;
+      if (old + black > TOP_WORD - 256)
+        top_exact++;
+      check(word == old + black, $sformatf("column %0d word %0d under black level %0d, %0d without it",
+                                           c, word, black, old));
+    end
+    if (old < TOP_WORD && old + black > TOP_WORD) begin
+      top_lifted++;
+      check(word == TOP_WORD, $sformatf("column %0d word %0d under black level %0d, %0d without it, not saturated",
+                                        c, word, black, old));
+    end
+    if (queue_dark[queue_head]) begin
+      if (word < black)
+        dark_lifted++;
+      check(word > 0 && word <= black, $sformatf("column %0d dark word %0d under black level %0d",
+                                                 c, word, black));
+    end
   endtask
 
   // The row configuration may change only at row_start, except under reset.
@@ -638,6 +691,45 @@ module cal_bench;
              label, 100.0 * worst_share[0], 100.0 * worst_share[1]);
   endtask
 
+  // Dark rows and rows near the top of the word under a black level. The top steps put the
+  // word without the black level about 150 words below the top, and about 850 words over it.
+  task automatic read_black_rows(input string label);
+    real steps [3];
+    real top_steps [2];
+    steps = '{0.0, 0.030, 0.300};
+    top_steps = '{(TOP_WORD - BLACK_LEVEL - 150) / WORD_PER_VOLT, (TOP_WORD - BLACK_LEVEL / 2) / WORD_PER_VOLT};
+    lifted_exact = 0;
+    dark_lifted = 0;
+    top_lifted = 0;
+    top_exact = 0;
+
+    // change the black level only with no word in flight
+    wait (queue_head == queue_tail);
+    black_level = 12'(BLACK_LEVEL);
+    foreach (steps[index]) begin
+      plan_step = steps[index];
+      plan_kind = NAMED;
+      wait_rows(1);
+    end
+    foreach (top_steps[index]) begin
+      plan_step = top_steps[index];
+      plan_kind = TOP;
+      wait_rows(1);
+    end
+    plan_step = -0.002;
+    plan_kind = DARK;
+    wait_rows(1);
+    plan_step = 0.010;
+    plan_kind = PLAIN;
+    wait_rows(3);
+    check(dark_lifted >= COLUMNS / 2, $sformatf("%s: only %0d dark words below the black level", label, dark_lifted));
+    check(top_lifted >= 4, $sformatf("%s: only %0d words taken over the top by the black level", label, top_lifted));
+    check(top_exact >= 4, $sformatf("%s: only %0d exact words just under the top", label, top_exact));
+    $display("%s: %0d words exactly lifted, %0d of them just under the top, %0d saturated by the black level",
+             label, lifted_exact, top_exact, top_lifted);
+    $display("%s: %0d dark words between 0 and the black level", label, dark_lifted);
+  endtask
+
   // Sequence
 
   initial begin
@@ -703,6 +795,10 @@ module cal_bench;
     check_design_intent("missing");
     read_named_rows("missing");
     skip_codes = 1'b0;
+
+    // black level on the coefficients of the last calibration
+    $display("case black_level: black level of %0d words", BLACK_LEVEL);
+    read_black_rows("black_level");
 
     // overall, once the last scan has drained and before the next one starts
     wait_rows(2);

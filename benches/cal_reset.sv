@@ -19,6 +19,7 @@ module cal_reset;
   logic [3:0]  adc_config = '0;
   logic [3:0]  adc_column = '0;
   logic [3:0]  read_column = '0;
+  logic [11:0] black_level = 12'd1701;
 
   logic        cal_mode, cal_step, force_g1, force_g8, busy;
   logic        out_valid, out_gain8;
@@ -35,7 +36,8 @@ module cal_reset;
     .adc_column(adc_column),
     .out_valid(out_valid), .out_word(out_word), .out_gain8(out_gain8), .out_column(out_column),
     .read_column(read_column), .read_offset8(read_offset8), .read_offset1(read_offset1),
-    .read_k8(read_k8), .read_k1(read_k1), .read_flag8(read_flag8), .read_flag1(read_flag1)
+    .read_k8(read_k8), .read_k1(read_k1), .read_flag8(read_flag8), .read_flag1(read_flag1),
+    .black_level(black_level)
   );
 
   wire [OUTPUT_BITS-1:0] outputs = {

@@ -27,33 +27,38 @@ module cal_divider #(
   assign trial = {remainder, quotient[QUOTIENT_BITS-1]};
   assign take = trial >= {1'b0, held_divisor};
 
-  // quotient holds the dividend bits still to bring down, and fills with result bits from the right
+  // The working registers are clocked only from start to the last step.
+  logic work_clk;
+
+  cal_clock_gate work_gate (.clk(clk), .enable(start || busy), .gated_clk(work_clk));
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      remainder <= '0;
-      held_divisor <= '0;
-      steps_left <= '0;
-      quotient <= '0;
       busy <= 1'b0;
       done <= 1'b0;
     end else begin
       done <= 1'b0;
-      // The dividend's upper bits must be less than the divisor, or the quotient overflows.
       if (start && !busy) begin
-        remainder <= DIVISOR_BITS'(dividend[DIVIDEND_BITS-1:QUOTIENT_BITS]);
-        quotient <= dividend[QUOTIENT_BITS-1:0];
-        held_divisor <= divisor;
-        steps_left <= STEP_BITS'(QUOTIENT_BITS);
         busy <= 1'b1;
-      end else if (busy) begin
-        remainder <= take ? DIVISOR_BITS'(trial - {1'b0, held_divisor}) : trial[DIVISOR_BITS-1:0];
-        quotient <= {quotient[QUOTIENT_BITS-2:0], take};
-        steps_left <= steps_left - 1'b1;
-        if (steps_left == 1) begin
-          busy <= 1'b0;
-          done <= 1'b1;
-        end
+      end else if (busy && steps_left == 1) begin
+        busy <= 1'b0;
+        done <= 1'b1;
       end
+    end
+  end
+
+  // quotient holds the dividend bits still to bring down, and fills with result bits from the right
+  always_ff @(posedge work_clk) begin
+    // The dividend's upper bits must be less than the divisor, or the quotient overflows.
+    if (start && !busy) begin
+      remainder <= DIVISOR_BITS'(dividend[DIVIDEND_BITS-1:QUOTIENT_BITS]);
+      quotient <= dividend[QUOTIENT_BITS-1:0];
+      held_divisor <= divisor;
+      steps_left <= STEP_BITS'(QUOTIENT_BITS);
+    end else if (busy) begin
+      remainder <= take ? DIVISOR_BITS'(trial - {1'b0, held_divisor}) : trial[DIVISOR_BITS-1:0];
+      quotient <= {quotient[QUOTIENT_BITS-2:0], take};
+      steps_left <= steps_left - 1'b1;
     end
   end
 

@@ -28,7 +28,8 @@ module cal_engine #(
   output logic [15:0]            read_k8,
   output logic [15:0]            read_k1,
   output logic                   read_flag8,
-  output logic                   read_flag1
+  output logic                   read_flag1,
+  input  logic [11:0]            black_level   // added to every word, in output words
 );
 
   localparam int PASS_ROWS = 8;
@@ -50,28 +51,29 @@ module cal_engine #(
   localparam int GAIN8_DROP = FRACTION_BITS;
   localparam int GAIN1_DROP = FRACTION_BITS - GAIN1_SHIFT;
 
-  // ADC input register
+  // ADC input register, its data loaded with valid codes only
 
   logic                   in_valid;
   logic [11:0]            in_code;
   logic                   in_gain8;
   logic [3:0]             in_config;
   logic [COLUMN_BITS-1:0] in_column;
+  logic                   input_clk;
+
+  cal_clock_gate input_gate (.clk(clk), .enable(adc_valid), .gated_clk(input_clk));
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n)
       in_valid <= 1'b0;
-      in_code <= '0;
-      in_gain8 <= 1'b0;
-      in_config <= '0;
-      in_column <= '0;
-    end else begin
+    else
       in_valid <= adc_valid;
-      in_code <= adc_code;
-      in_gain8 <= adc_gain8;
-      in_config <= adc_config;
-      in_column <= adc_column;
-    end
+  end
+
+  always_ff @(posedge input_clk) begin
+    in_code <= adc_code;
+    in_gain8 <= adc_gain8;
+    in_config <= adc_config;
+    in_column <= adc_column;
   end
 
   // Sequencer
@@ -177,12 +179,10 @@ module cal_engine #(
   logic [3:0]  code_count;
   logic [14:0] code_sum;
   logic [14:0] code_prior;
-  logic [ENTRY_BITS-1:0] code_entry;
 
   assign code_pass = {in_config[1], in_config[2]};
   assign code_cal = in_valid && in_config[3] && busy && (in_config[1] != in_config[0])
                     && in_column < COLUMNS;
-  assign code_entry = code_pass[1] ? ENTRY_BITS'(COLUMNS + in_column) : ENTRY_BITS'(in_column);
 
   // A code of another pass than the column's last one starts that pass afresh, which
   // also drops codes left over from a calibration cut short by reset.
@@ -266,52 +266,38 @@ module cal_engine #(
     .quotient(quotient)
   );
 
+  // Scheduler data are clocked only while an entry is in hand or waiting.
+  logic schedule_clk;
+
+  cal_clock_gate schedule_gate (
+    .clk(clk),
+    .enable(divide_state != WAITING || entry_found),
+    .gated_clk(schedule_clk)
+  );
+
   // take an entry, form its step, then divide or give it k = 1 with its flag
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       divide_state <= WAITING;
-      entry <= '0;
-      entry_measured <= 1'b0;
-      entry_zero_ok <= 1'b0;
-      entry_step <= '0;
-      entry_offset <= '0;
-      difference <= '0;
-      scaled5 <= '0;
       divide_start <= 1'b0;
-      commit_k <= UNITY;
-      commit_flag <= 1'b0;
     end else begin
       divide_start <= 1'b0;
       case (divide_state)
         WAITING:
-          if (entry_found) begin
+          if (entry_found)
             divide_state <= DIFFERENCE;
-            entry <= entry_next;
-            entry_measured <= zero_ok[entry_next] && step_ok[entry_next];
-            entry_zero_ok <= zero_ok[entry_next];
-            entry_step <= step_sum[next_column];
-            entry_offset <= next_gain1 ? offset1[next_column] : offset8[next_column];
-          end
-        DIFFERENCE: begin
+        DIFFERENCE:
           divide_state <= CHECK;
-          difference <= $signed({1'b0, entry_step}) - $signed({1'b0, entry_offset});
-        end
         CHECK:
           if (entry_measured && scaled >= 19'(SCALED_MIN) && scaled <= 19'(SCALED_MAX)) begin
             divide_state <= DIVIDING;
-            scaled5 <= {scaled[15:0], 2'b00} + 18'(scaled[15:0]);
             divide_start <= 1'b1;
           end else begin
             divide_state <= COMMIT;
-            commit_k <= UNITY;
-            commit_flag <= 1'b1;
           end
         DIVIDING:
-          if (divider_done) begin
+          if (divider_done)
             divide_state <= COMMIT;
-            commit_k <= {1'b0, quotient};
-            commit_flag <= 1'b0;
-          end
         COMMIT:
           divide_state <= WAITING;
         default:
@@ -320,176 +306,284 @@ module cal_engine #(
     end
   end
 
-  // Store writes
+  always_ff @(posedge schedule_clk) begin
+    case (divide_state)
+      WAITING:
+        if (entry_found) begin
+          entry <= entry_next;
+          entry_measured <= zero_ok[entry_next] && step_ok[entry_next];
+          entry_zero_ok <= zero_ok[entry_next];
+          entry_step <= step_sum[next_column];
+          entry_offset <= next_gain1 ? offset1[next_column] : offset8[next_column];
+        end
+      DIFFERENCE:
+        difference <= $signed({1'b0, entry_step}) - $signed({1'b0, entry_offset});
+      CHECK:
+        if (entry_measured && scaled >= 19'(SCALED_MIN) && scaled <= 19'(SCALED_MAX)) begin
+          scaled5 <= {scaled[15:0], 2'b00} + 18'(scaled[15:0]);
+        end else begin
+          commit_k <= UNITY;
+          commit_flag <= 1'b1;
+        end
+      DIVIDING:
+        if (divider_done) begin
+          commit_k <= {1'b0, quotient};
+          commit_flag <= 1'b0;
+        end
+      default: ;
+    endcase
+  end
 
-  logic commit;
+  // Store writes, on two gated clocks a column
+
+  logic               commit;
+  logic               clear_passes;
+  logic [COLUMNS-1:0] store_enables;
+  logic               store_written;
+  logic               store_changed;
 
   assign commit = divide_state == COMMIT;
+  assign clear_passes = state == IDLE && start;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int column = 0; column < COLUMNS; column++) begin
-        offset8[column] <= '0;
-        offset1[column] <= '0;
-        k8[column] <= UNITY;
-        k1[column] <= UNITY;
-        step_sum[column] <= '0;
-        column_pass[column] <= '0;
-        column_count[column] <= '0;
-      end
-      flag8 <= '0;
-      flag1 <= '0;
-      zero_ok <= '0;
-      step_ok <= '0;
-      written <= '1;
-    end else begin
+  for (genvar c = 0; c < COLUMNS; c++) begin : column
+    logic code_here;
+    logic commit_here;
+    logic store_enable;
+    logic store_clk;
+    logic sums_clk;
 
-      // clear the pass records at start, and keep the coefficients until they are rewritten
-      if (state == IDLE && start) begin
-        for (int column = 0; column < COLUMNS; column++) begin
-          column_pass[column] <= '0;
-          column_count[column] <= '0;
+    assign code_here = code_taken && in_column == COLUMN_BITS'(c);
+    assign commit_here = commit && entry_column == COLUMN_BITS'(c);
+    assign store_enable = (code_here && !code_pass[0]) || commit_here;
+    assign store_enables[c] = store_enable;
+
+    cal_clock_gate store_gate (.clk(clk), .enable(store_enable), .gated_clk(store_clk));
+    cal_clock_gate sums_gate (
+      .clk(clk),
+      .enable(clear_passes || code_here || commit_here),
+      .gated_clk(sums_clk)
+    );
+
+    // Zero sums accumulate in the offsets, and a zero pass that never completed clears its
+    // offset at commit. The coefficients are kept until they are rewritten.
+    always_ff @(posedge store_clk or negedge rst_n) begin
+      if (!rst_n) begin
+        offset8[c] <= '0;
+        offset1[c] <= '0;
+        k8[c] <= UNITY;
+        k1[c] <= UNITY;
+        flag8[c] <= 1'b0;
+        flag1[c] <= 1'b0;
+      end else begin
+        if (code_here && code_pass == 2'b00)
+          offset8[c] <= code_sum;
+        if (code_here && code_pass == 2'b10)
+          offset1[c] <= code_sum;
+        if (commit_here) begin
+          if (entry_gain1) begin
+            k1[c] <= commit_k;
+            flag1[c] <= commit_flag;
+            if (!entry_zero_ok)
+              offset1[c] <= '0;
+          end else begin
+            k8[c] <= commit_k;
+            flag8[c] <= commit_flag;
+            if (!entry_zero_ok)
+              offset8[c] <= '0;
+          end
         end
-        zero_ok <= '0;
-        step_ok <= '0;
-        written <= '0;
+      end
+    end
+
+    // clear the pass records at start
+    always_ff @(posedge sums_clk) begin
+      if (clear_passes) begin
+        column_pass[c] <= '0;
+        column_count[c] <= '0;
+        zero_ok[c] <= 1'b0;
+        zero_ok[COLUMNS + c] <= 1'b0;
+        step_ok[c] <= 1'b0;
+        step_ok[COLUMNS + c] <= 1'b0;
       end
 
       // accumulate a calibration code
-      if (code_taken) begin
-        column_pass[in_column] <= code_pass;
-        column_count[in_column] <= code_count;
-        case (code_pass)
-          2'b00:   offset8[in_column] <= code_sum;
-          2'b10:   offset1[in_column] <= code_sum;
-          default: step_sum[in_column] <= code_sum;
-        endcase
+      if (code_here) begin
+        column_pass[c] <= code_pass;
+        column_count[c] <= code_count;
         if (code_pass[0])
-          step_ok[code_entry] <= code_count == 4'(PASS_ROWS);
-        else
-          zero_ok[code_entry] <= code_count == 4'(PASS_ROWS);
+          step_sum[c] <= code_sum;
+        if (code_pass == 2'b00)
+          zero_ok[c] <= code_count == 4'(PASS_ROWS);
+        if (code_pass == 2'b10)
+          zero_ok[COLUMNS + c] <= code_count == 4'(PASS_ROWS);
+        if (code_pass == 2'b01)
+          step_ok[c] <= code_count == 4'(PASS_ROWS);
+        if (code_pass == 2'b11)
+          step_ok[COLUMNS + c] <= code_count == 4'(PASS_ROWS);
       end
+    end
 
-      // write a coefficient, and clear the offset of a zero pass that never completed
-      if (commit) begin
-        written[entry] <= 1'b1;
-        if (entry_gain1) begin
-          k1[entry_column] <= commit_k;
-          flag1[entry_column] <= commit_flag;
-          if (!entry_zero_ok)
-            offset1[entry_column] <= '0;
-        end else begin
-          k8[entry_column] <= commit_k;
-          flag8[entry_column] <= commit_flag;
-          if (!entry_zero_ok)
-            offset8[entry_column] <= '0;
+    // Every entry counts as written out of reset, so nothing is pending before a start.
+    always_ff @(posedge sums_clk or negedge rst_n) begin
+      if (!rst_n) begin
+        written[c] <= 1'b1;
+        written[COLUMNS + c] <= 1'b1;
+      end else begin
+        if (clear_passes) begin
+          written[c] <= 1'b0;
+          written[COLUMNS + c] <= 1'b0;
         end
+        if (commit_here && !entry_gain1)
+          written[c] <= 1'b1;
+        if (commit_here && entry_gain1)
+          written[COLUMNS + c] <= 1'b1;
       end
     end
   end
 
-  // Correction pipeline
+  // Correction pipeline, each stage's data clocked only behind a valid code
 
-  logic                   look_valid;
-  logic                   look_gain8;
-  logic [COLUMN_BITS-1:0] look_column;
-  logic [11:0]            look_code;
-  logic [14:0]            look_offset;
-  logic [15:0]            look_k;
-  logic                   level_valid;
-  logic                   level_gain8;
-  logic [COLUMN_BITS-1:0] level_column;
-  logic [14:0]            level;
-  logic [15:0]            level_k;
-  logic                   half_valid;
-  logic                   half_gain8;
-  logic [COLUMN_BITS-1:0] half_column;
-  logic [22:0]            half_low;
-  logic [22:0]            half_high;
-  logic                   product_valid;
-  logic                   product_gain8;
-  logic [COLUMN_BITS-1:0] product_column;
-  logic [30:0]            product;
-  logic signed [16:0]     difference_level;
-  logic [31:0]            rounded8;
-  logic [31:0]            rounded1;
-  logic [31:0]            rounded;
+  logic                     look_valid;
+  logic                     look_gain8;
+  logic [COLUMN_BITS-1:0]   look_column;
+  logic [11:0]              look_code;
+  logic [14:0]              look_offset;
+  logic [15:0]              look_k;
+  logic                     level_valid;
+  logic                     level_gain8;
+  logic [COLUMN_BITS-1:0]   level_column;
+  logic signed [15:0]       level;
+  logic [15:0]              level_k;
+  logic                     half_valid;
+  logic                     half_gain8;
+  logic [COLUMN_BITS-1:0]   half_column;
+  logic signed [23:0]       half_low;
+  logic signed [23:0]       half_high;
+  logic                     product_valid;
+  logic                     product_gain8;
+  logic [COLUMN_BITS-1:0]   product_column;
+  logic signed [31:0]       product;
+  logic                     code_normal;
+  logic signed [16:0]       difference_level;
+  logic signed [31:0]       rounded8;
+  logic signed [31:0]       rounded1;
+  logic signed [31:0]       rounded;
+  logic signed [31:0]       lifted;
+  logic                     look_clk;
+  logic                     level_clk;
+  logic                     half_clk;
+  logic                     product_clk;
+  logic                     out_clk;
 
-  // eighths of a code above the offset
+  assign code_normal = in_valid && !in_config[3] && in_column < COLUMNS;
+
+  // Eighths of a code above the offset, negative in the dark. The black level keeps
+  // negative words above 0, so the level is not clamped here.
   assign difference_level = $signed({2'b00, look_code, 3'b000}) - $signed({2'b00, look_offset});
 
   // round to nearest as the fraction bits are dropped
-  assign rounded8 = (32'(product >> (GAIN8_DROP - 1)) + 32'd1) >> 1;
-  assign rounded1 = (32'(product >> (GAIN1_DROP - 1)) + 32'd1) >> 1;
+  assign rounded8 = ((product >>> (GAIN8_DROP - 1)) + 32'sd1) >>> 1;
+  assign rounded1 = ((product >>> (GAIN1_DROP - 1)) + 32'sd1) >>> 1;
   assign rounded = product_gain8 ? rounded8 : rounded1;
+  assign lifted = rounded + $signed({20'd0, black_level});
+
+  cal_clock_gate look_gate (.clk(clk), .enable(code_normal), .gated_clk(look_clk));
+  cal_clock_gate level_gate (.clk(clk), .enable(look_valid), .gated_clk(level_clk));
+  cal_clock_gate half_gate (.clk(clk), .enable(level_valid), .gated_clk(half_clk));
+  cal_clock_gate product_gate (.clk(clk), .enable(half_valid), .gated_clk(product_clk));
+  cal_clock_gate out_gate (.clk(clk), .enable(product_valid), .gated_clk(out_clk));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       look_valid <= 1'b0;
-      look_gain8 <= 1'b0;
-      look_column <= '0;
-      look_code <= '0;
-      look_offset <= '0;
-      look_k <= '0;
       level_valid <= 1'b0;
-      level_gain8 <= 1'b0;
-      level_column <= '0;
-      level <= '0;
-      level_k <= '0;
       half_valid <= 1'b0;
-      half_gain8 <= 1'b0;
-      half_column <= '0;
-      half_low <= '0;
-      half_high <= '0;
       product_valid <= 1'b0;
-      product_gain8 <= 1'b0;
-      product_column <= '0;
-      product <= '0;
       out_valid <= 1'b0;
+    end else begin
+      look_valid <= code_normal;
+      level_valid <= look_valid;
+      half_valid <= level_valid;
+      product_valid <= half_valid;
+      out_valid <= product_valid;
+    end
+  end
+
+  // look up the column's coefficients
+  always_ff @(posedge look_clk) begin
+    look_gain8 <= in_gain8;
+    look_column <= in_column;
+    look_code <= in_code;
+    look_offset <= in_gain8 ? offset8[in_column] : offset1[in_column];
+    look_k <= in_gain8 ? k8[in_column] : k1[in_column];
+  end
+
+  // subtract the offset
+  always_ff @(posedge level_clk) begin
+    level_gain8 <= look_gain8;
+    level_column <= look_column;
+    level <= difference_level[15:0];
+    level_k <= look_k;
+  end
+
+  // multiply by each byte of k
+  always_ff @(posedge half_clk) begin
+    half_gain8 <= level_gain8;
+    half_column <= level_column;
+    half_low <= level * $signed({1'b0, level_k[7:0]});
+    half_high <= level * $signed({1'b0, level_k[15:8]});
+  end
+
+  // join the halves
+  always_ff @(posedge product_clk) begin
+    product_gain8 <= half_gain8;
+    product_column <= half_column;
+    product <= half_low + (half_high <<< 8);
+  end
+
+  // add the black level and saturate to the word; the outputs are known from reset
+  always_ff @(posedge out_clk or negedge rst_n) begin
+    if (!rst_n) begin
       out_word <= '0;
       out_gain8 <= 1'b0;
       out_column <= '0;
     end else begin
-
-      // look up the column's coefficients
-      look_valid <= in_valid && !in_config[3] && in_column < COLUMNS;
-      look_gain8 <= in_gain8;
-      look_column <= in_column;
-      look_code <= in_code;
-      look_offset <= in_gain8 ? offset8[in_column] : offset1[in_column];
-      look_k <= in_gain8 ? k8[in_column] : k1[in_column];
-
-      // subtract the offset, clamping below zero
-      level_valid <= look_valid;
-      level_gain8 <= look_gain8;
-      level_column <= look_column;
-      level <= difference_level[16] ? 15'd0 : difference_level[14:0];
-      level_k <= look_k;
-
-      // multiply by each byte of k
-      half_valid <= level_valid;
-      half_gain8 <= level_gain8;
-      half_column <= level_column;
-      half_low <= level * level_k[7:0];
-      half_high <= level * level_k[15:8];
-
-      // join the halves
-      product_valid <= half_valid;
-      product_gain8 <= half_gain8;
-      product_column <= half_column;
-      product <= 31'(half_low) + {half_high, 8'd0};
-
-      // saturate to the word
-      out_valid <= product_valid;
       out_gain8 <= product_gain8;
       out_column <= product_column;
-      out_word <= rounded > 32'd32767 ? 15'd32767 : rounded[14:0];
+      if (lifted < 0)
+        out_word <= '0;
+      else if (lifted > 32'sd32767)
+        out_word <= 15'd32767;
+      else
+        out_word <= lifted[14:0];
     end
   end
 
   // Read port, one clock behind read_column
 
+  // The port loads when the column changes or the store was written a clock before.
+  logic [COLUMN_BITS-1:0] read_last;
+  logic                   read_clk;
+
+  assign store_written = |store_enables;
+
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_last <= '0;
+      store_changed <= 1'b0;
+    end else begin
+      read_last <= read_column;
+      store_changed <= store_written;
+    end
+  end
+
+  cal_clock_gate read_gate (
+    .clk(clk),
+    .enable(read_column != read_last || store_changed),
+    .gated_clk(read_clk)
+  );
+
+  always_ff @(posedge read_clk or negedge rst_n) begin
     if (!rst_n) begin
       read_offset8 <= '0;
       read_offset1 <= '0;
