@@ -189,7 +189,7 @@ def main():
     corner = env["SIGNOFF_CORNER"]
     if corner not in READ_NOISE:
         raise fit.FitError(f"no read noise for the corner {corner}")
-    seed = int(os.environ.get("SIGNOFF_SEED", "0"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     # run at reltol 1e-4, where the discontinuity moved by under a tenth of its limit from 1e-5
     model_bench.OPTIONS = ".options reltol=1e-4"

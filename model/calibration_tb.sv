@@ -28,6 +28,8 @@ module calibration_tb;
   logic [14:0] read_offset8, read_offset1;
   logic [15:0] read_k8, read_k1;
   logic read_flag8, read_flag1;
+  logic [11:0] black_level = '0;
+  integer black_words;
 
   cal_engine #(.COLUMNS(COLUMNS)) engine (
     .clk(clk), .rst_n(rst_n), .start(start), .row_start(row_start),
@@ -36,7 +38,8 @@ module calibration_tb;
     .adc_config(adc_config), .adc_column(adc_column), .out_valid(out_valid),
     .out_word(out_word), .out_gain8(out_gain8), .out_column(out_column),
     .read_column(read_column), .read_offset8(read_offset8), .read_offset1(read_offset1),
-    .read_k8(read_k8), .read_k1(read_k1), .read_flag8(read_flag8), .read_flag1(read_flag1)
+    .read_k8(read_k8), .read_k1(read_k1), .read_flag8(read_flag8), .read_flag1(read_flag1),
+    .black_level(black_level)
   );
 
   always #10 clk = ~clk;
@@ -104,8 +107,7 @@ module calibration_tb;
   task automatic next_direct();
     integer read_code, read_gain8;
     for (int column = 0; column < COLUMNS; column++) begin
-      status = $fscanf(direct, "%d %d", read_code, read_gain8);
-      if (status != 2) begin
+      if ($fscanf(direct, "%d %d", read_code, read_gain8) != 2) begin
         $display("error: direct_rows.txt is short at column %0d", column);
         $fatal(1);
       end
@@ -121,6 +123,7 @@ module calibration_tb;
   integer normal_rows = 0;
   integer sweep_count;
   integer codes;
+  integer read_value;
   real steps [COLUMNS];
   logic sweep_open = 1'b0;
   logic sweep_started = 1'b0;
@@ -212,6 +215,11 @@ module calibration_tb;
       $display("error: the sweep or direct row counts are not given");
       $fatal(1);
     end
+    if (!$value$plusargs("black_level=%d", black_words)) begin
+      $display("error: the black level is not given");
+      $fatal(1);
+    end
+    black_level = 12'(black_words);
     codes = $fopen("cal_codes.txt", "r");
     if (codes == 0) begin
       $display("error: no cal_codes.txt");
@@ -219,11 +227,13 @@ module calibration_tb;
     end
     for (int pass = 0; pass < 4; pass++) begin
       pass_row[pass] = 0;
-      for (int row = 0; row < PASS_ROWS; row++)
-        if ($fscanf(codes, "%d", cal_code[pass][row]) != 1) begin
+      for (int row = 0; row < PASS_ROWS; row++) begin
+        if ($fscanf(codes, "%d", read_value) != 1) begin
           $display("error: cal_codes.txt is short in pass %0d", pass);
           $fatal(1);
         end
+        cal_code[pass][row] = read_value;
+      end
     end
     $fclose(codes);
     for (int column = 0; column < COLUMNS; column++)

@@ -41,7 +41,7 @@ XMls ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 XMlc ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second OTA for the swing, open loop, input offset from a second source
-* The inputs sit 20 mV apart at most, so out rails at both ends of the sweep.
+* The inputs sit 20 mV apart either way, so out rails at both ends of the sweep.
 Vin_p inp_d 0 0.75
 Vin_d inn_d inp_d 0
 Rin_p inp_d inp_open 1k
@@ -99,7 +99,7 @@ let c = abs(imag(i(vcn)))/(2*pi*1e4)
 echo "ota_feedback_f = $&c"
 
 * swing
-dc Vin_d -0.02 0.02 0.002
+dc Vin_d -0.02 0.02 0.04
 let high = vecmax(v(out_open))
 let low = vecmin(v(out_open))
 echo "ota_out_high_v = $&high"
