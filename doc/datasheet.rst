@@ -264,33 +264,49 @@ column step, decides the gain from its threshold (or the overrides), and returns
 
    out_ref - out = pedestal + u + c2 u^2 + c3 u^3,  u = a clip(Vos + G step)
 
-where G = (Cin / Cf) / (1 + 1 / (A0 beta)) (1 - loss) with beta = Cf / (Cin + Cf + Cp), and the
-configuration latched beside the gain bit. ``model/adc_model.sv`` is the 12-bit ADC over 0.6 V. The
-``model`` bench fits every parameter at the run's corner from block runs, never from the transfer that
-it is compared with:
+with the configuration latched beside the gain bit. The CDS gain at each setting is
+
+   G = Cin / (Cf + Cota) / (1 + 1 / (A0 beta)),  beta = (Cf + Cota) / (Cin + Cf + Cota + Cp)
+
+where Cin, Cf and Cp are the summing node's capacitance to the input plates, to the output and to
+every fixed net at that gain, and Cota is the OTA's own coupling from its output onto its inverting
+input. At gain 8 the output plate of 7C is shorted onto the summing node, so its wiring to the input
+plates' net (21.8 fF in the drawn array) counts in Cin. That coupling is the 0.7% by which the
+column's gain-8 gain exceeds the ratio of the array's unit capacitors. ``model/adc_model.sv`` is the
+12-bit ADC over 0.6 V.
+
+The ``model`` bench takes every parameter at the run's corner from a run of one block, never from the
+whole column:
 
 .. list-table::
    :header-rows: 1
    :widths: 30 70
 
    * - Parameter
-     - Source
-   * - Cin, Cf at each gain, Cp
-     - the array's netlist (extracted), MIM units valued by a one-unit AC run
-   * - A0, output limits
-     - OTA open loop, DC gain at 1 Hz and a DC sweep of the input
-   * - Vos, G and loss at each gain
-     - the column's calibration rows through the vcal gate, zero and 60 mV at forced gain
+     - Block run
+   * - Cin, Cf, Cp at each gain
+     - AC run at 10 kHz of the extracted array alone, switches held at each gain, summing node on a
+       source
+   * - A0, Cota, output limits
+     - the OTA alone: gain at 1 Hz with its loop closed at DC only, its output onto its held inverting
+       input at 10 kHz, and its output at both ends of a 20 mV input
+   * - Vos at each gain
+     - a zero-input cycle of the CDS amplifier alone at each forced gain, column held at 1.6 V through
+       5 kOhm, loaded by the S/H
    * - pedestal, a, c2, c3
      - S/H DC sweep of 11 levels, cubic fit of the held output averaged over the read window
    * - threshold
-     - the comparator's trip point, one auto-zero then a staircase
+     - the comparator's trip point from the ``threshold`` bench's deck
 
-The bench then runs the whole column with the bench pixel on its line over 9 gain-8 rows of 0 to about
-47 mV, feeds each row's column levels to the model in Icarus, and prints ``error_mv``, the largest
-difference at the output over every read window.
+Each block deck instantiates the column's devices in the column run's order, so that a mismatch
+sample's block runs draw the same mismatch as that sample's whole column. The bench then runs the whole
+column with the bench pixel on its line over 9 gain-8 rows from dark to 3 mV under the decision (the
+photocurrents are scaled at each corner to the bench pixel's conversion), feeds each row's column
+levels to the model in Icarus, and prints ``error_mv``, the largest difference at the output over
+every read window.
 
-The fitted parameters and the agreement at each corner, from the ``model`` bench of the CI run:
+The parameters and the agreement at each corner, from the ``model`` bench of the CI run (schematic
+blocks with the OTA and array extracted):
 
 .. list-table::
    :header-rows: 1
@@ -301,50 +317,31 @@ The fitted parameters and the agreement at each corner, from the ``model`` bench
      - ss_cold
      - ff_hot
    * - largest difference from the transistors (limit 1 mV)
-     - 0.012 mV
-     - 0.013 mV
-     - 0.111 mV
-   * - Cin / Cf at gain 8, from the netlist
-     - 7.911
-     - 7.921
-     - 7.899
+     - MODEL_ERROR
+   * - top transfer row, column step
+     - MODEL_TOP
+   * - Cin / Cf at gain 8, from the AC run
+     - MODEL_RATIO8
+   * - Cota
+     - MODEL_COTA
    * - A0
-     - 69,312
-     - 66,130
-     - 56,627
+     - MODEL_A0
    * - G at gain 8
-     - 7.9676
-     - 7.9711
-     - 7.9632
+     - MODEL_G8
    * - G at gain 1
-     - 0.99919
-     - 0.99927
-     - 0.99906
+     - MODEL_G1
    * - Vos at gain 8, at out_cds
-     - 8.413 mV
-     - 7.438 mV
-     - 9.285 mV
+     - MODEL_VOS8
    * - Vos at gain 1, at out_cds
-     - 1.243 mV
-     - 1.066 mV
-     - 1.417 mV
+     - MODEL_VOS1
    * - S/H gain a
-     - 0.79697
-     - 0.79545
-     - 0.79732
+     - MODEL_SH
    * - pedestal
-     - 27.586 mV
-     - 27.531 mV
-     - 27.603 mV
+     - MODEL_PED
    * - threshold at the column
-     - 63.065 mV
-     - 63.060 mV
-     - 63.069 mV
+     - MODEL_THR
 
-The loss term comes out near -0.8%, so the measured gain-8 gain is above the ratio of the extracted
-capacitances. The extraction counts the m4 to m3 overlap over each unit's top plate as wiring, and the
-term absorbs that and the summing node's other couplings. The clip limits are fitted but no gain-8 row
-reaches them.
+The clip limits are taken from the OTA but no gain-8 row reaches them.
 
 Specification
 -------------
@@ -374,12 +371,8 @@ notes give the table.
 
 .. include:: datasheet_rows.rst
 
-The calibration rows run 10 mismatched transistor columns at each corner. Over those 30 columns
-the corrected jump at the switch is 0.001 to 0.090 mV, the corrected dark offset lies between -11.3 and
-8.4 uV (its spread is 8.4, 6.5 and 7.7 uV rms at tt, ss_cold and ff_hot), the gain coefficients are
-1.2574 to 1.2598 at gain 8 and 1.2526 to 1.2603 at gain 1 (the S/H gain near 0.80 sets them near 1.25),
-and no column is flagged. Each of the four calibration levels is simulated once a column and its code
-repeated for the 8 rows of its pass, so the codes carry no temporal noise.
+The ``calibration`` bench runs 10 mismatched columns at each corner (see Correction across the gain
+switch). CAL_SUMMARY
 
 Transfer and linearity
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -392,11 +385,24 @@ Transfer and linearity
 Correction across the gain switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``calibration`` bench runs the four calibration rows on one transistor column with the bench pixel
-on its line, gives their codes to the engine's RTL, and sweeps the model, with that column's own
-offsets, gains and S/H fitted from the same rows, across the gain switch. The jump is the difference of
-straight lines fitted to the corrected words on each side, at the threshold. The residual offset is the
-intercept of the corrected words over 0.2 to 3 mV, so that words saturated at 0 do not hide it.
+For each mismatched column the ``calibration`` bench runs that column's block runs (as the ``model``
+bench does), then one transient of the whole column on transistors with the bench pixel on its line:
+a warm-up row, the four calibration rows through the vcal gate, pixel rows 2.5 mV either side of the
+column's own decision at forced gain 8 and at forced gain 1, and a dark row. Each calibration level is
+read 8 times and the dark row 64 times, each read with its own seeded Gaussian read noise at the
+column, sized from the ``noise`` bench's .noise figure at that corner (110.3, 101.3 and 120.2 uV rms)
+and carried to the output by the column's own measured slope. The read noise is small-signal and adds
+to the held level, so one transient of each level stands for its reads. The engine's RTL calibrates on
+those codes with a black level of 256 words, then corrects:
+
+- that column's own pixel and dark reads. The transistor discontinuity is the difference at the
+  decision of straight lines through the corrected reads at each gain, at the column. The dark level
+  is the mean of the 64 corrected dark reads less the black level, at the column.
+- the model with that column's block-run parameters, swept across its threshold and over dark steps
+  of 0.2 to 3 mV. These give the specification's ``discontinuity`` and the ``offset_spread`` (stretch).
+
+A dark level common to every column is what an optical-black clamp removes, so the row
+``dark_offset_transistor`` holds the spread over columns and the mean is given here. CAL_DARK
 
 .. figure:: plots/corrected_switch.png
 

@@ -26,17 +26,20 @@ SWEEP_POINT = 50e-6
 DARK_STEPS = np.arange(1, 16) * 0.2e-3
 BLACK_LEVEL = 256
 
-# reads of each transistor row, as many as the engine takes in a calibration pass
+# reads of each transistor row, as many as the engine takes in a calibration pass, and of the dark
+# row, enough that the spread over columns is their fixed pattern and not the reads' own noise
 READS = 8
+DARK_READS = 64
 # column-referred read noise at gain 8 from the noise bench's .noise run at each corner, in V rms
 READ_NOISE = {"tt": 110.3e-6, "ss_cold": 101.3e-6, "ff_hot": 120.2e-6}
 CORNER_SEEDS = {"tt": 1, "ss_cold": 2, "ff_hot": 3}
 
-# pixel rows 5 to 12 of the column deck, at forced gain 8 and then forced gain 1, and dark rows
-PIXEL_OFFSETS = [-0.0035, -0.0015, 0.0015, 0.0035]
+# pixel rows 5 to 8 of the column deck, 2.5 mV either side of the decision at forced gain 8 and
+# then at forced gain 1, and a dark row
+PIXEL_OFFSETS = [-0.0025, 0.0025]
 PIXEL_ROWS = [(5 + index, 8, offset) for index, offset in enumerate(PIXEL_OFFSETS)] + \
-             [(9 + index, 1, offset) for index, offset in enumerate(PIXEL_OFFSETS)]
-DARK_ROWS = [13, 14]
+             [(7 + index, 1, offset) for index, offset in enumerate(PIXEL_OFFSETS)]
+DARK_ROWS = [9]
 
 
 def sweep_steps(threshold):
@@ -92,7 +95,7 @@ def transistor_figures(reads, threshold):
     less the black level."""
     pixel = [read for read in reads if read[0] == "pixel"]
     dark = [read for read in reads if read[0] == "dark"]
-    if len(pixel) < 4 or len(dark) < 2:
+    if len(pixel) < 4 or len(dark) < 1:
         raise fit.FitError(f"{len(pixel)} pixel and {len(dark)} dark reads are too few")
     step = np.array([read[1] for read in pixel])
     gain8 = np.array([read[2] == 8 for read in pixel])
@@ -120,10 +123,10 @@ def check_coefficients(flag8, flag1):
                            + " and ".join(str(gain) for gain in flagged))
 
 
-def noisy_codes(held, slope, noise, rng):
-    """ADC codes of READS rows of one level, each with its own read noise referred to the column
+def noisy_codes(held, slope, noise, rng, count=READS):
+    """ADC codes of count reads of one level, each with its own read noise referred to the column
     and carried to the output by the column's own slope."""
-    return [fit.adc_code(held + slope * value) for value in rng.normal(0.0, noise, READS)]
+    return [fit.adc_code(held + slope * value) for value in rng.normal(0.0, noise, count)]
 
 
 def column_reads(waves, vdd, threshold):
@@ -211,7 +214,7 @@ def main():
     rows = fit.calibration_rows(waves, vdd)
     reads = column_reads(waves, vdd, threshold)
 
-    # eight reads of every level with seeded read noise
+    # reads of every level with seeded read noise
     rng = np.random.default_rng([CORNER_SEEDS[corner], seed])
     slope = {gain: (rows[f"step{gain}"]["held"] - rows[f"zero{gain}"]["held"]) /
              (rows[f"step{gain}"]["step"] - rows[f"zero{gain}"]["step"]) for gain in (8, 1)}
@@ -220,10 +223,12 @@ def main():
                  for name, gain, _ in fit.PASSES]
     tagged = []
     for read in reads:
-        for code in noisy_codes(read["held"], slope[read["gain"]], noise, rng):
+        count = DARK_READS if read["kind"] == "dark" else READS
+        for code in noisy_codes(read["held"], slope[read["gain"]], noise, rng, count):
             tagged.append((read, code))
-    if len(tagged) % COLUMNS:
-        raise fit.FitError(f"{len(tagged)} reads do not fill rows of {COLUMNS}")
+    # fill the last line of sixteen with the last read again, left out of the figures
+    while len(tagged) % COLUMNS:
+        tagged.append(({"kind": "fill", "gain": 8}, tagged[-1][1]))
     direct = [[(code, int(read["gain"] == 8)) for read, code in tagged[start:start + COLUMNS]]
               for start in range(0, len(tagged), COLUMNS)]
     for name, gain, _ in fit.PASSES:
@@ -246,9 +251,12 @@ def main():
     corrected_reads = []
     for line, column, word, _ in found.get("direct", []):
         read, _ = tagged[int(line) * COLUMNS + int(column)]
-        corrected_reads.append((read["kind"], read["step"], read["gain"], word - BLACK_LEVEL))
-    if len(corrected_reads) != len(tagged):
-        raise fit.FitError(f"the engine corrected {len(corrected_reads)} of {len(tagged)} reads")
+        if read["kind"] != "fill":
+            corrected_reads.append((read["kind"], read["step"], read["gain"], word - BLACK_LEVEL))
+    expected = sum(1 for read, _ in tagged if read["kind"] != "fill")
+    if len(corrected_reads) != expected or len(found.get("direct", [])) != len(tagged):
+        raise fit.FitError(f"the engine corrected {len(found.get('direct', []))} of {len(tagged)} "
+                           "reads")
     jump_transistor, dark = transistor_figures(corrected_reads, threshold)
 
     print(f"offset8_codes = {offset8 / 8:.3f}")

@@ -220,6 +220,7 @@ module calibration_tb;
       $fatal(1);
     end
     black_level = 12'(black_words);
+    $display("black_level = %0d", black_words);
     codes = $fopen("cal_codes.txt", "r");
     if (codes == 0) begin
       $display("error: no cal_codes.txt");

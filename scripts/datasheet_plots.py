@@ -426,7 +426,8 @@ def make_noise(plt):
 def corrected_samples(text, source):
     """Column step, residual in uV at the column and gain-8 flag of every corrected word."""
     try:
-        found = fit.figures(text, ["corrected"], source)
+        found = fit.figures(text, ["corrected", "black_level"], source)
+        black_level = fit.one(found, "black_level", source)
     except fit.FitError as error:
         raise PlotError(str(error))
     samples = found.get("corrected", [])
@@ -437,7 +438,7 @@ def corrected_samples(text, source):
     _, step, word, gain8 = np.array(samples).T
     if np.any((gain8 != 0) & (gain8 != 1)):
         raise PlotError(f"{source}: a gain bit is neither 0 nor 1")
-    residual = (word * calibration_bench.WORD - step) * 1e6
+    residual = ((word - black_level) * calibration_bench.WORD - step) * 1e6
     return step, residual, gain8 == 1
 
 

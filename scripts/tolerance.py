@@ -30,6 +30,8 @@ ROWS = [
     ("bus_settle", "bus_settle"),
     ("model_match", "model"),
     ("discontinuity", "calibration"),
+    ("discontinuity_transistor", "calibration"),
+    ("dark_offset_transistor", "calibration"),
 ]
 
 # folders of the copy whose reltol settings are rewritten and checked

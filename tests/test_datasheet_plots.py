@@ -301,15 +301,21 @@ class Corrected(unittest.TestCase):
 
     def test_short_line_fails(self):
         print("datasheet_plots: a corrected line of three values is refused")
-        text = case_text("plot_corrected.log").replace("corrected = 1 0.059375000 3243 1",
-                                                       "corrected = 1 0.059375000 3243")
+        text = case_text("plot_corrected.log").replace("corrected = 1 0.059375000 3499 1",
+                                                       "corrected = 1 0.059375000 3499")
         with self.assertRaises(plots.PlotError):
             plots.corrected_samples(text, "case")
 
     def test_bad_gain_bit_fails(self):
         print("datasheet_plots: a gain bit of 2 is refused")
-        text = case_text("plot_corrected.log").replace("corrected = 1 0.059375000 3243 1",
-                                                       "corrected = 1 0.059375000 3243 2")
+        text = case_text("plot_corrected.log").replace("corrected = 1 0.059375000 3499 1",
+                                                       "corrected = 1 0.059375000 3499 2")
+        with self.assertRaises(plots.PlotError):
+            plots.corrected_samples(text, "case")
+
+    def test_missing_black_level_fails(self):
+        print("datasheet_plots: an engine log without its black level is refused")
+        text = case_text("plot_corrected.log").replace("black_level = 256\n", "")
         with self.assertRaises(plots.PlotError):
             plots.corrected_samples(text, "case")
 
