@@ -365,6 +365,34 @@ Wider decision spread
    the bias gained its trim segments and standby switches and the S/H its sampled replica. No run has
    yet isolated which change widened the spread.
 
+Model from block runs
+---------------------
+
+Gain-8 ratio of the array and the column's gain
+   With parameters from block runs alone, the model's gain 8 came out 0.8% under the column's (7.911
+   from the netlist's capacitances against 7.968 measured), and a fitted loss term took it up. An AC run
+   of the extracted array alone, with its switches held in the gain-8 setting, reads 1,748.4 fF from the
+   summing node to the input plates where the netlist's Cin and its wiring give 1,726.6 fF. The 7C's
+   output plate p7 is shorted onto the summing node at gain 8, and its wiring carries 21.8 fF to the
+   input plates' net, so at gain 8 that coupling is input capacitance. At gain 1 the same plate follows
+   out_cds and the coupling only loads the output. The model now takes the summing node's capacitance to
+   the input, to the output and to fixed nets at each gain from that AC run, so the 7C plate's coupling
+   is in its equations. The last 0.077% came from the OTA itself: with its inputs and output held, an
+   AC run reads 0.17 fF from its output onto its inverting input, which adds to the feedback. With both
+   terms and no fitted loss, the model's gain 8 is 7.9673 at tt against 7.9677 from the ``cds_gain``
+   bench.
+
+Block runs of a mismatched column
+   ngspice draws each device's mismatch in instance order, depth first, so a block run in a deck of its
+   own is a different random column from the column run of the same seed. Each block deck therefore
+   instantiates the column's devices in the column run's order (bench pixel, line, bias, comparator,
+   S/H, OTA, array), the blocks not under test parked at 0 V, and places every other kit device after
+   the block under test. A listing of the expanded netlists at seed 1 showed the same delvto on all
+   240 MOSFETs and the same value on every MIM capacitor of the bias, comparator, S/H and CDS amplifier in
+   the whole-column run and in the CDS block deck. The column's blocks were reordered (comparator before
+   the S/H) so that the decision bench needs no parked S/H, which had cost it 80% more time.
+   ``tests/test_draw_order.py`` checks the order of every block deck against the column run's.
+
 Simulator tolerance
 -------------------
 

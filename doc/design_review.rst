@@ -240,9 +240,7 @@ Review of the signed-off column
 
 The signed-off column was reviewed against the pixel array and ADC channel it will serve: its benches
 were rerun with supplies stepped, with the outputs switched onto a loaded bus, at a tolerance ten
-times tighter, and with the model's parameters taken from block runs alone. V1, V2, V4 and V8 are
-mended in the model, the calibration engine and its logic, which are not changed yet. They stand in
-``signoff/pending`` under keys with no colon.
+times tighter, and with the model's parameters taken from block runs alone.
 
 .. list-table::
    :header-rows: 1
@@ -257,15 +255,19 @@ mended in the model, the calibration engine and its logic, which are not changed
      - The model took its gain and offset from the column's own calibration rows, and its transfer
        check covered only part of the gain-8 range.
      - serious
-     - Parameters from block runs alone, and a transfer check up to 3 mV under the decision.
-     - open (``model_block_parameters`` in the pending list)
+     - Parameters from block runs alone, and a transfer check up to 3 mV under the decision. The
+       0.8% was the 7C output plate's wiring to the input plates, which counts as input capacitance
+       at gain 8, and 0.17 fF of the OTA's own output-to-input coupling. Both are in the model's
+       equations, from an AC run of the array and of the OTA.
+     - row ``model_match`` (REVIEW_MODEL), fault ``model_array_gain1_setting``
    * - V2
      - The discontinuity and the corrected offset spread held by construction, because the same
        calibration rows set the model column and the engine's codes.
      - serious
      - Discontinuity and dark offset also measured on mismatched transistor columns corrected by the
-       engine's RTL.
-     - open (``transistor_discontinuity``)
+       engine's RTL with their own calibration codes, with seeded read noise sized from .noise. The
+       model's block runs draw the same mismatch as the column they stand for.
+     - rows ``discontinuity_transistor`` (REVIEW_DISC) and ``dark_offset_transistor`` (REVIEW_DARK)
    * - V3
      - The held gate froze vsh at phi_sh while the replica gate followed vped, so a 10 mV vdd step
        after the hold moved out_ref - out by 9.8 mV.
