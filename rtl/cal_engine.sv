@@ -395,8 +395,10 @@ module cal_engine #(
       end
     end
 
-    // clear the pass records at start
+    // The pass records and step sums have no reset, because a start clears the records and
+    // a step sum is used only after its pass has written it.
     always_ff @(posedge sums_clk) begin
+      // clear the pass records at start
       if (clear_passes) begin
         column_pass[c] <= '0;
         column_count[c] <= '0;
@@ -463,6 +465,7 @@ module cal_engine #(
   logic                     product_gain8;
   logic [COLUMN_BITS-1:0]   product_column;
   logic signed [31:0]       product;
+  logic [11:0]              product_black;
   logic                     code_normal;
   logic signed [16:0]       difference_level;
   logic signed [31:0]       rounded8;
@@ -485,7 +488,7 @@ module cal_engine #(
   assign rounded8 = ((product >>> (GAIN8_DROP - 1)) + 32'sd1) >>> 1;
   assign rounded1 = ((product >>> (GAIN1_DROP - 1)) + 32'sd1) >>> 1;
   assign rounded = product_gain8 ? rounded8 : rounded1;
-  assign lifted = rounded + $signed({20'd0, black_level});
+  assign lifted = rounded + $signed({20'd0, product_black});
 
   cal_clock_gate look_gate (.clk(clk), .enable(code_normal), .gated_clk(look_clk));
   cal_clock_gate level_gate (.clk(clk), .enable(look_valid), .gated_clk(level_clk));
@@ -534,14 +537,17 @@ module cal_engine #(
     half_high <= level * $signed({1'b0, level_k[15:8]});
   end
 
-  // join the halves
+  // Join the halves, and take the black level into a register, which keeps the static
+  // input's delay off the path to the word.
   always_ff @(posedge product_clk) begin
     product_gain8 <= half_gain8;
     product_column <= half_column;
     product <= half_low + (half_high <<< 8);
+    product_black <= black_level;
   end
 
-  // add the black level and saturate to the word; the outputs are known from reset
+  // Add the black level and saturate to the word. These registers keep their reset, so the
+  // outputs are known before the first word.
   always_ff @(posedge out_clk or negedge rst_n) begin
     if (!rst_n) begin
       out_word <= '0;
