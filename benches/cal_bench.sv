@@ -152,7 +152,11 @@ module cal_bench;
   logic [15:0] read_k8, read_k1;
   logic        read_flag8, read_flag1;
 
+`ifdef GATE_LEVEL
+  cal_engine engine (
+`else
   cal_engine #(.COLUMNS(COLUMNS)) engine (
+`endif
     .clk(clk), .rst_n(rst_n), .start(start), .row_start(row_start),
     .cal_mode(cal_mode), .cal_step(cal_step), .force_g1(force_g1), .force_g8(force_g8), .busy(busy),
     .adc_valid(adc_valid), .adc_code(adc_code_in), .adc_gain8(adc_gain8_in), .adc_config(adc_config_in),
@@ -733,6 +737,26 @@ module cal_bench;
           "outputs not idle after reset");
     check_coefficients("after_reset");
   endtask
+
+`ifdef DUMP_FILE
+  // Dump two windows of split_row, 8 rows (3200 clocks) each: the gain-8 step pass from the rise of
+  // cal_step, and the 8 rows from the first row start after busy falls. Depth 2 reaches the cells'
+  // pins, which is where the power session attaches the activity.
+  initial begin
+    wait (scan_clocks == SCAN_SPLIT);
+    @(posedge cal_step);
+    #5;
+    $dumpfile(`DUMP_FILE);
+    $dumpvars(2, engine);
+    repeat (8 * ROW_CLOCKS) @(posedge clk);
+    #5 $dumpoff;
+    @(negedge busy);
+    @(row_began);
+    #5 $dumpon;
+    repeat (8 * ROW_CLOCKS) @(posedge clk);
+    #5 $dumpoff;
+  end
+`endif
 
   // watchdog: no verdict line if the sequence hangs
   initial begin

@@ -9,6 +9,11 @@ import sys
 
 CORNERS = ("slow", "fast")
 STAGE_DIR = os.path.join("sky130hd", "cal_engine", "base")
+COLUMNS = 16
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+
+# Every cell pin toggles in the dump, so a share below this means that the VCD's names missed the netlist.
+ANNOTATED_SHARE_MIN = 0.95
 
 TIMING_LINES = {
     "corner": re.compile(r"corner (\S+)"),
@@ -147,15 +152,91 @@ def antenna_violations(report_path, metrics_path):
     return nets + pins
 
 
+def gate_bench_failures(path):
+    """Failure count that the bench printed at the end of its run on the netlist."""
+    counts = []
+    for line in read_text(path).splitlines():
+        if line.startswith("failures"):
+            match = re.fullmatch(r"failures = (\d+)", line.strip())
+            if not match:
+                raise FlowError(f"{path}: unparsed line: {line!r}")
+            counts.append(int(match.group(1)))
+    if len(counts) != 1:
+        raise FlowError(f"{path}: {len(counts)} failure lines, expected one")
+    return counts[0]
+
+
+def power_report(path, window):
+    """Total power (W), its share by group and the cell area (um2) of one window's power session."""
+    lines = [line.strip() for line in read_text(path).splitlines()]
+    if f"window {window}" not in lines:
+        raise FlowError(f"{path}: no report of window {window}")
+
+    # activity annotation
+    counts = {}
+    for line in lines:
+        match = re.fullmatch(r"(vcd|saif|input|unannotated) +(\d+)", line)
+        if match:
+            if match.group(1) in counts:
+                raise FlowError(f"{path}: line given twice: {line!r}")
+            counts[match.group(1)] = int(match.group(2))
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise FlowError(f"{path}: no count of annotated and unannotated pins")
+    pins = sum(counts.values())
+    share = counts["vcd"] / pins if pins else 0.0
+    if share < ANNOTATED_SHARE_MIN:
+        raise FlowError(f"{path}: {counts['vcd']} of {pins} pins annotated from the VCD, "
+                        f"below {ANNOTATED_SHARE_MIN:.0%}")
+
+    # power by group and in total
+    groups = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0] not in POWER_GROUPS + ("Total",):
+            continue
+        if len(words) != 6 or not words[5].endswith("%"):
+            raise FlowError(f"{path}: unparsed line: {line!r}")
+        if words[0] in groups:
+            raise FlowError(f"{path}: line given twice: {line!r}")
+        internal, switching, leakage, total = (number(word, path) for word in words[1:5])
+        if min(internal, switching, leakage, total) < 0.0:
+            raise FlowError(f"{path}: negative power: {line!r}")
+        groups[words[0]] = total
+    missing = [group for group in POWER_GROUPS + ("Total",) if group not in groups]
+    if missing:
+        raise FlowError(f"{path}: no power of {', '.join(missing)}")
+    total = groups.pop("Total")
+    if total <= 0.0 or abs(sum(groups.values()) - total) > 0.01 * total:
+        raise FlowError(f"{path}: groups sum to {sum(groups.values()):.4g} W, total {total:.4g} W")
+
+    # cell area
+    areas = [re.fullmatch(r"cell area (\S+) um2 in (\d+) cells", line) for line in lines if line.startswith("cell area")]
+    if len(areas) != 1 or not areas[0]:
+        raise FlowError(f"{path}: no single cell area line")
+    area = number(areas[0].group(1), path)
+    if area <= 0.0:
+        raise FlowError(f"{path}: cell area {area}")
+
+    print(f"window {window}: {counts['vcd']} of {pins} pins annotated ({share:.2%}), total {total * 1e6:.1f} uW, "
+          + ", ".join(f"{group.lower()} {power / total:.0%}" for group, power in groups.items()), file=sys.stderr)
+    return total, {group: power / total for group, power in groups.items()}, area
+
+
 def figures(work):
     reports = os.path.join(work, "reports", STAGE_DIR)
     route_metrics = os.path.join(work, "logs", STAGE_DIR, "5_2_route.json")
     setup, hold = worst_slacks({corner: os.path.join(work, "sta", f"{corner}.rpt") for corner in CORNERS})
+    normal, _, area = power_report(os.path.join(work, "power", "normal.rpt"), "normal")
+    calibration, _, _ = power_report(os.path.join(work, "power", "calibration.rpt"), "calibration")
     return {
         "setup_slack_ns": f"{setup:.4f}",
         "hold_slack_ns": f"{hold:.4f}",
         "drc_violations": drc_violations(os.path.join(reports, "5_route_drc.rpt"), route_metrics),
         "antenna_violations": antenna_violations(os.path.join(reports, "drt_antennas.log"), route_metrics),
+        "gate_bench_failures": gate_bench_failures(os.path.join(work, "gate", "run.log")),
+        "engine_power_per_column_uw": f"{normal * 1e6 / COLUMNS:.2f}",
+        "engine_calibration_power_per_column_uw": f"{calibration * 1e6 / COLUMNS:.2f}",
+        "engine_area_per_column_um2": f"{area / COLUMNS:.1f}",
     }
 
 

@@ -139,6 +139,73 @@ class RouteChecks(unittest.TestCase):
             flow_post.antenna_violations(case("flow_antennas_clean.log"), case("flow_route_no_counts.json"))
 
 
+class GateBench(unittest.TestCase):
+
+    def test_known_answer(self):
+        self.assertEqual(flow_post.gate_bench_failures(case("flow_gate_run.log")), 2)
+
+    def test_run_without_verdict_fails(self):
+        with self.assertRaisesRegex(FlowError, "0 failure lines"):
+            flow_post.gate_bench_failures(case("flow_gate_watchdog.log"))
+
+    def test_garbled_verdict_fails(self):
+        with self.assertRaisesRegex(FlowError, "unparsed line"):
+            flow_post.gate_bench_failures(case("flow_gate_garbled.log"))
+
+    def test_missing_log_fails(self):
+        with self.assertRaisesRegex(FlowError, "No such file"):
+            flow_post.gate_bench_failures(case("flow_gate_absent.log"))
+
+
+def power(name, window="normal"):
+    return quietly(flow_post.power_report, case(name), window)[0]
+
+
+class PowerReport(unittest.TestCase):
+
+    def test_known_answer(self):
+        total, shares, area = power("flow_power_normal.rpt")
+        self.assertAlmostEqual(total, 4.8e-4, delta=1e-9)
+        self.assertAlmostEqual(shares["Clock"], 0.6687, places=3)
+        self.assertAlmostEqual(shares["Sequential"], 0.2521, places=3)
+        self.assertAlmostEqual(area, 114156.8)
+
+    def test_calibration_window(self):
+        self.assertAlmostEqual(power("flow_power_calibration.rpt", "calibration")[0], 6.3e-4, delta=1e-9)
+
+    def test_report_of_another_window_fails(self):
+        with self.assertRaisesRegex(FlowError, "no report of window normal"):
+            power("flow_power_calibration.rpt")
+
+    def test_unannotated_activity_fails(self):
+        with self.assertRaisesRegex(FlowError, "1200 of 35453 pins annotated"):
+            power("flow_power_unannotated.rpt")
+
+    def test_report_without_annotation_fails(self):
+        with self.assertRaisesRegex(FlowError, "no count of annotated"):
+            power("flow_power_no_annotation.rpt")
+
+    def test_garbled_total_fails(self):
+        with self.assertRaisesRegex(FlowError, "4.80.00e-04"):
+            power("flow_power_garbled.rpt")
+
+    def test_missing_total_fails(self):
+        with self.assertRaisesRegex(FlowError, "no power of Total"):
+            power("flow_power_no_total.rpt")
+
+    def test_negative_power_fails(self):
+        with self.assertRaisesRegex(FlowError, "negative power"):
+            power("flow_power_negative.rpt")
+
+    def test_missing_area_fails(self):
+        with self.assertRaisesRegex(FlowError, "cell area"):
+            power("flow_power_no_area.rpt")
+
+    def test_missing_report_fails(self):
+        with self.assertRaisesRegex(FlowError, "No such file"):
+            power("flow_power_absent.rpt")
+
+
 class WholeRun(unittest.TestCase):
 
     def setUp(self):
@@ -151,6 +218,9 @@ class WholeRun(unittest.TestCase):
             case("flow_route_drc.rpt"): ("reports", stage, "5_route_drc.rpt"),
             case("flow_antennas.log"): ("reports", stage, "drt_antennas.log"),
             case("flow_route.json"): ("logs", stage, "5_2_route.json"),
+            case("flow_gate_run.log"): ("gate", "run.log"),
+            case("flow_power_normal.rpt"): ("power", "normal.rpt"),
+            case("flow_power_calibration.rpt"): ("power", "calibration.rpt"),
         }
         for source, parts in files.items():
             target = os.path.join(self.work, *parts)
@@ -160,7 +230,7 @@ class WholeRun(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.work)
 
-    def test_prints_the_four_figures(self):
+    def test_prints_every_figure(self):
         status, out = quietly(flow_post.main, ["flow_post.py", self.work])
         self.assertEqual(status, 0)
         self.assertEqual(out.splitlines(), [
@@ -168,7 +238,25 @@ class WholeRun(unittest.TestCase):
             "hold_slack_ns = -0.0520",
             "drc_violations = 3",
             "antenna_violations = 5",
+            "gate_bench_failures = 2",
+            "engine_power_per_column_uw = 30.00",
+            "engine_calibration_power_per_column_uw = 39.38",
+            "engine_area_per_column_um2 = 7134.8",
         ])
+
+    def test_swapped_windows_print_nothing(self):
+        normal = os.path.join(self.work, "power", "normal.rpt")
+        calibration = os.path.join(self.work, "power", "calibration.rpt")
+        os.rename(normal, normal + ".old")
+        os.rename(calibration, normal)
+        os.rename(normal + ".old", calibration)
+        status, out = quietly(flow_post.main, ["flow_post.py", self.work])
+        self.assertEqual((status, out), (1, ""))
+
+    def test_missing_gate_run_prints_nothing(self):
+        os.remove(os.path.join(self.work, "gate", "run.log"))
+        status, out = quietly(flow_post.main, ["flow_post.py", self.work])
+        self.assertEqual((status, out), (1, ""))
 
     def test_missing_corner_prints_nothing(self):
         os.remove(os.path.join(self.work, "sta", "fast.rpt"))
