@@ -3,7 +3,9 @@
 The calibration engine (`rtl/*.sv`, top `cal_engine` with COLUMNS = 16) is taken through the stock
 OpenROAD flow for sky130hd in `$FLOW_HOME`, from synthesis to the final report. The routed design is
 then timed again with OpenSTA, one corner at a time, against the committed SDC and the flow's
-extracted parasitics. Signoff reads the figures as the `cal_flow` bench of `signoff/column.toml`.
+extracted parasitics. The engine's self-checking testbench is run on the routed netlist, and the
+switching activity of that run gives the engine's power at tt. Signoff reads the figures as the
+`cal_flow` bench of `signoff/column.toml`.
 
 ## Running the flow
 
@@ -24,52 +26,99 @@ The script prints one line for each figure:
 | `hold_slack_ns` | worst hold slack of both corners, removal checks included |
 | `drc_violations` | violations left by the detailed router in the final routed design |
 | `antenna_violations` | violating nets plus violating pins of the final antenna check |
+| `gate_bench_failures` | failures of `benches/cal_bench.sv` on the routed netlist |
+| `engine_power_per_column_uw` | total power at tt over the normal window, divided by 16 columns |
+| `engine_calibration_power_per_column_uw` | the same over the calibration window |
+| `engine_area_per_column_um2` | cell area of the routed netlist, well taps and fill left out, divided by 16 |
 
 `flow/flow_post.py` reads them from `sta/slow.rpt`, `sta/fast.rpt`, the router's DRC report, its
-antenna report and its metrics. It fails with no figure printed when a file is missing or a line is
-not understood, when a corner's report is absent or names another corner, when a loaded net has no
-parasitics, or when a report and its metric disagree.
+antenna report and its metrics, the testbench's log `gate/run.log` and the power reports
+`power/normal.rpt` and `power/calibration.rpt`. It fails with no figure printed when a file is missing
+or a line is not understood, when a corner's report is absent or names another corner, when a loaded
+net has no parasitics, or when a report and its metric disagree. It also fails when the testbench
+printed no single `failures = N` line, when a power report is of the other window, when fewer than
+95 % of the pins took their activity from the VCD, or when the power groups do not add up to the
+total. The share of each power group is printed on standard error.
 
-## Constraints
+## Gate-level run
 
-`flow/constraint.sdc` is read by the flow and again by each timing session.
+After the timing sessions, the script compiles `results/sky130hd/cal_engine/base/6_final.v` with the
+PDK's cell models (`primitives.v` and `sky130_fd_sc_hd.v` with `FUNCTIONAL` and an empty
+`UNIT_DELAY`, so every cell has zero delay), `benches/cal_bench.sv` and the column and ADC models, and
+runs it in Icarus. The run checks the netlist's function, and its timing is left to the STA
+sessions. The testbench is the RTL one with `GATE_LEVEL` defined, which drops the COLUMNS override
+that the flattened netlist no longer has. Its inputs change 2 ns after the clock edge and its checks
+sample at the edge, as in the RTL run, so the zero-delay netlist needs no other change. The run must
+end with the testbench's `failures = N` line within 30 minutes, or the script fails. The log and the
+dump are kept in `gate/`. On the clock-gated engine below, the log of the netlist run equals that
+of the RTL run line for line.
 
-| item | value |
+## Power
+
+With `DUMP_FILE` defined, the testbench dumps every cell pin of the engine over two windows of the
+`split_row` case, in which the ADC channel converts one code every 20 clocks (400 ns), 16 codes in
+each row of 400 clocks:
+
+| window | start | length | activity |
+|---|---|---|---|
+| calibration | rise of `cal_step` in the `split_row` run | 8 rows, 3200 clocks (64 us) | the gain-8 step pass, every code summed into the store |
+| normal | first row start after `busy` falls | 8 rows, 3200 clocks (64 us) | named steps from 0 to 580 mV, every code corrected, no calibration |
+
+`flow/vcd_windows.py` splits the dump into one VCD a window, each starting with the window's values
+and ending on its last time, because OpenSTA takes the activity over the whole span of the file. One
+OpenROAD session a window (`flow/power.tcl`, two threads) then reads the tt Liberty
+`sky130_fd_sc_hd__tt_025C_1v80`, the routed ODB, the SDC and the SPEF, reads the VCD with
+`read_vcd -scope cal_bench/engine`, and prints `report_activity_annotation`, `report_power` and the
+cell area. Every pin is annotated except those of the antenna diodes, which the Verilog netlist
+leaves out (51 of 33838 pins on the clock-gated engine). The figure is the
+normal window, because the engine calibrates only on request and corrects codes the rest of the time.
+
+## Results
+
+`flow/cal_flow.sh` on the clock-gated engine with its black level (the RTL of commit 53fa949) gave:
+
+| figure | value |
 |---|---|
-| clock `clk` | 20 ns (50 MHz) |
-| uncertainty | 0.2 ns setup, 0.05 ns hold |
-| derate | 0.95 early, 1.05 late, on cells and nets |
-| input delay | 6 ns max, 0 min |
-| output delay | 6 ns max, 0 min |
-| input driver | `sky130_fd_sc_hd__buf_4` |
-| output load | 10 fF |
+| `setup_slack_ns` | 1.0368 |
+| `hold_slack_ns` | 0.1136 |
+| `drc_violations` | 0 |
+| `antenna_violations` | 0 |
+| `gate_bench_failures` | 0 |
+| `engine_power_per_column_uw` | 42.99 |
+| `engine_calibration_power_per_column_uw` | 43.43 |
+| `engine_area_per_column_um2` | 7202.1 |
 
-Port delays count from the mean clock arrival at the registers once the clock tree is built
-(`/opt/signoff/sdc.tcl`), so the flow reads the SDC again after the tree (`flow/post_cts.tcl`) before it
-repairs timing. The reset `rst_n` is timed like the other inputs, through recovery and removal checks.
+The power of the normal window (687.8 uW for 16 columns) divides as follows:
 
-## Corners
+| part | cells | power (uW) | per column (uW) |
+|---|---|---|---|
+| clock buffers of the ungated clock (`clk`, `clk_regs`) | 19 | 281.6 | 17.6 |
+| delay buffers that CTS adds to balance the gated trees (`delaybuf_*`) | 13 | 148.1 | 9.3 |
+| clock buffers behind the clock gates | 242 | 31.5 | 2.0 |
+| dummy clock loads (`clkload*`) | 164 | 33.7 | 2.1 |
+| clock gates (`dlclkp_2`) | 41 | 54.2 | 3.4 |
+| flip-flops | 1446 | 88.4 | 5.5 |
+| other logic | | 50.3 | 3.1 |
 
-| corner | Liberty | parasitics |
+Every clock buffer is a `clkbuf_16`, the only buffer type that CTS chose (CTS-0052 in
+`logs/.../4_1_cts.log`). The ungated trunk and the delay buffers draw two thirds of the total, while
+the registers behind the clock gates and their buffers draw little. `report_power` puts 79.8 % in its
+clock group, 12.9 % in sequential cells and 7.3 % in combinational cells. The same flow on the
+engine before clock gating gave 486.66 uW a column in the normal window and 488.90 uW in the
+calibration window, and 7134.8 um2 a column. The clock group then drew 51 % of the power and the
+sequential cells 48 %, because every flip-flop took the clock on every edge.
+
+## Run time
+
+On this machine, with two threads, `cal_flow` took:
+
+| step | engine before clock gating | clock-gated engine |
 |---|---|---|
-| slow | `sky130_fd_sc_hd__ss_100C_1v60` | OpenRCX, the platform's rules |
-| fast | `sky130_fd_sc_hd__ff_n40C_1v95` | the same |
+| flow to the final report | 13.2 min wall, 23 CPU-min | 19.4 and 24.7 min wall, 35 and 45 CPU-min |
+| gate-level compile and run | 53 s | 6 s |
+| dump split | 6 s | 2 s |
+| two power sessions | 16 s wall, 19 CPU-s | 14 s wall, 19 CPU-s |
 
-The platform has one set of extraction rules, so both corners use the same SPEF.
-
-## Flow settings
-
-| setting | value | reason |
-|---|---|---|
-| `SYNTH_HDL_FRONTEND` | slang | SystemVerilog through Yosys's built-in `read_slang` |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 40 %, 0.47 | an even placement routes in half the time of the default density |
-| `CELL_PAD_IN_SITES_*_PLACEMENT` | 1 | pin access takes a minute instead of three |
-| `FASTROUTE_TCL` | `flow/fastroute.tcl` | half of met1 and 40 % of met2 kept for pin access |
-| `SETUP_MOVE_SEQUENCE` | no `buffer` move | setup repair built a chain of 40 buffers in series on one path |
-| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | timing repaired after the SDC is read again |
-| `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.2 ns, 0.1 ns | margin for the difference between the flow's parasitics and the final ones |
-| `ABC_CLOCK_PERIOD_IN_PS` | 20000 | the SDC gives the period as a variable, which the flow can't read |
-
-The router usually leaves a few antenna violations that the flow then repairs with diodes and a
-second detailed route, which adds about two minutes. The stock `make lvs` does not work as installed
-and is not run.
+The detailed router takes most of the clock-gated engine's time: on the 24.7 min run, its first route
+left 3885 violations to repair, and the antenna repair then routed three more times (20 min in all).
+The gate-level run and the power sessions add well under a minute a run.
