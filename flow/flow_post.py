@@ -12,7 +12,7 @@ STAGE_DIR = os.path.join("sky130hd", "cal_engine", "base")
 COLUMNS = 16
 POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 
-# Every cell pin toggles in the dump, so a share below this means that the VCD's names missed the netlist.
+# Every cell pin of the netlist is in the dump, so a lower share means that the VCD's names missed the design.
 ANNOTATED_SHARE_MIN = 0.95
 
 TIMING_LINES = {

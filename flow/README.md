@@ -29,7 +29,7 @@ The script prints one line for each figure:
 | `gate_bench_failures` | failures of `benches/cal_bench.sv` on the routed netlist |
 | `engine_power_per_column_uw` | total power at tt over the normal window, divided by 16 columns |
 | `engine_calibration_power_per_column_uw` | the same over the calibration window |
-| `engine_area_per_column_um2` | cell area of the routed netlist, well taps and fill left out, divided by 16 |
+| `engine_area_per_column_um2` | cell area of the routed design, well taps and fill cells left out, divided by 16 |
 
 `flow/flow_post.py` reads them from `sta/slow.rpt`, `sta/fast.rpt`, the router's DRC report, its
 antenna report and its metrics, the testbench's log `gate/run.log` and the power reports
