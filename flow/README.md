@@ -121,4 +121,6 @@ On this machine, with two threads, `cal_flow` took:
 
 The detailed router takes most of the clock-gated engine's time: on the 24.7 min run, its first route
 left 3885 violations to repair, and the antenna repair then routed three more times (20 min in all).
-The gate-level run and the power sessions add well under a minute a run.
+The gate-level run and the power sessions add well under a minute a run. Under signoff
+(`signoff sim signoff/column.toml cal_flow`), the whole command on the clock-gated engine took
+25.0 min wall and 45 CPU-min, against the bench's time-out of 30 minutes, and gave the figures above.
