@@ -207,10 +207,20 @@ coefficient k = ideal step / measured step in Q2.14, with ideal steps of 3276.8 
 0.75 to 1.25 of ideal gives k = 1.0 and sets the column's flag for that gain. In normal rows each code
 x is corrected as
 
-   word = (x - offset) k, shifted left 3 bits at gain 1, saturated to 0 to 32767
+   word = (x - offset) k, shifted left 3 bits at gain 1, plus black_level, saturated to 0 to 32767
 
 at one sample a clock, 6 clocks after its code. A gain-8 word of 3276.8 and a gain-1 word of 3276.8
-both stand for 60 mV at the column (18.3 uV a word).
+both stand for 60 mV at the column (18.3 uV a word). The black level lifts every word by a pedestal
+of your choice, so that a dark column's noise is not clipped at 0: the calibration bench uses 256
+words (4.7 mV at the column), more than ten times the dark read noise. The black level is registered
+in the product stage, and a change applies from the next word that reaches that stage.
+
+The engine's clock is gated with the library's clock-gate cell (``sky130_fd_sc_hd__dlclkp_2``, 41 of
+them): per column the coefficient store and the calibration sums, and for the whole engine the input
+register, each pipeline stage (enabled by the valid bit of the stage before), the divider and its
+scheduler, and the read port. Only 32 flip-flops (valid bits, state machines and the row outputs)
+take every clock edge. ``out_word``, ``out_gain8`` and ``out_column`` hold the last word between
+valid words.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +262,9 @@ both stand for 60 mV at the column (18.3 uV a word).
    * - read_offset8, read_offset1, read_k8, read_k1, read_flag8, read_flag1
      - output
      - that column's stored coefficients and flags, one clock after read_column
+   * - black_level[11:0]
+     - input
+     - pedestal added to every corrected word, in words, static in use
 
 A column whose codes of a pass are missing when the calibration ends gets k = 1.0 and its flag, and its
 offset is cleared if its zero pass was incomplete, so ``busy`` always falls.

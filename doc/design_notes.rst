@@ -432,6 +432,25 @@ keep a 1 ns step: with 10 ns, the bright read at ff_hot left the bus more than 7
 undisturbed run at the end of the read window, where the next row's phases switch, because the two
 runs no longer shared their steps there (CI run of 9ed43d8).
 
+With the model from block runs and the transistor calibration rows, ``python3 scripts/tolerance.py
+model_match discontinuity discontinuity_transistor dark_offset_transistor`` ran on the tree of
+commit f70cc22, whose benches and decks are those of 055580a (the dark offset is the nominal column's
+dark level, not the spread):
+
+.. code-block:: text
+
+   ========================  =======================================  ==============  =======  =======  =======  ============  ==========  ==========  ==========
+   row                       figure                                   limit           at 1e-4  at 1e-5  change   change/limit  CPU s 1e-4  CPU s 1e-5  verdict
+   ========================  =======================================  ==============  =======  =======  =======  ============  ==========  ==========  ==========
+   model_match               model.error_mv                           at most 1 mV    0.3408   0.0361   -0.305   0.305         66          90          needs 1e-5
+   discontinuity             calibration.discontinuity_mv             at most 1 mV    0.0475   0.0576   +0.0101  0.010         58          89          converged
+   discontinuity_transistor  calibration.discontinuity_transistor_mv  at most 1 mV    0.0493   0.0586   +0.0093  0.009         58          89          converged
+   dark_offset_transistor    calibration.dark_offset_transistor_uv    at most 100 uV  98.71    99.85    +1.14    0.011         58          89          converged
+   ========================  =======================================  ==============  =======  =======  =======  ============  ==========  ==========  ==========
+
+The model's error still needs 1e-5, where its bench runs. The calibration bench's figures move by
+about a hundredth of their limits and it stays at 1e-4.
+
 Crossing runs
 -------------
 

@@ -281,8 +281,11 @@ times tighter, and with the model's parameters taken from block runs alone.
    * - V4
      - The calibration engine drew more power than the analog column, mostly in its clock tree.
      - serious
-     - Clock gating and an engine power row.
-     - open (``engine_power``)
+     - The coefficient store and calibration sums of each column, the input register, each pipeline
+       stage, the divider and its scheduler and the read port are clock-gated with the library's
+       clock-gate cell, and the flow reports the engine's power at tt from the routed netlist's own
+       switching activity in the logic bench.
+     - row ``engine_power_per_column`` (REVIEW_POWER), fault ``cal_store_enable_late``
    * - V5
      - Switched onto a 1.5 pF bus holding another column's level, out_ref - out took 768 to 923 ns to
        come within 73 uV, against about 400 ns a column in the ADC channel.
@@ -304,5 +307,7 @@ times tighter, and with the model's parameters taken from block runs alone.
    * - V8
      - The engine saturates corrected words at 0 and clips half the dark noise.
      - minor
-     - A programmable black-level pedestal.
-     - open (``black_level``)
+     - A programmable black-level pedestal, ``black_level[11:0]``, added to every corrected word
+       before saturation.
+     - row ``logic_bench`` (its black-level case checks dark words, exact sums and saturation at the
+       top), and the calibration bench runs at a black level of 256 words

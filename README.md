@@ -279,8 +279,8 @@ of its row to 4.2 us of the next.
 | `supply_step` | vdd_step_uv, vpix_step_uv | seven runs of 20.2 us at reltol 1e-5 and a 1 ns step: no step, then 10 mV on vdd or vpix at three instants | 269.1 s * |
 | `bus_settle` | settle_ns | six runs of 20.2 us at reltol 1e-5 and a 1 ns step: dark and bright reads, each undisturbed and onto buses at 0.3 and 1.4 V | 236.7 s * |
 | `standby` | standby_ua, wake_row, cold_start_row | 16 us of standby then four rows, and a cold start of three rows | 43.4 s * |
-| `model` (command) | error_mv and the fitted parameters | OTA open loop, S/H sweep of 92 us, comparator staircase, calibration rows of 44.2 us, pixel transfer of 84.2 us, at reltol 1e-5, then Icarus | 105.4 s * |
-| `calibration` (command) | discontinuity_mv, residual_offset_uv, codes and coefficients | OTA open loop, S/H sweep, comparator staircase and calibration rows a mismatch sample, then Icarus | 41 s a sample |
+| `model` (command) | error_mv and the block-run parameters | OTA and array AC and DC runs, S/H sweep of 92 us, comparator staircase, CDS zero-input cycles of 24.2 us, pixel transfer of 84.2 us, at reltol 1e-5, then Icarus | 90 s |
+| `calibration` (command) | discontinuity_mv, residual_offset_uv, discontinuity_transistor_mv, dark_offset_transistor_uv, codes and coefficients | the same block runs at reltol 1e-4, then 84.2 us of calibration, pixel and dark rows of the same column, then Icarus | 58 s a sample |
 | `cal_bench` (command) | failures | Icarus, engine and 16 model columns | 1 s |
 | `cal_reset` (command) | unknown_outputs | Icarus, engine alone | 0.4 s |
 | `cal_flow` (command) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations | OpenROAD flow on two threads | 12 min wall, 21 min CPU |
@@ -288,8 +288,8 @@ of its row to 4.2 us of the next.
 CPU times marked * are from single `signoff sim` runs at tt at commits 9ed43d8 and 4c035dd, one thread
 each, while other runs shared the machine, so they run high. The others are from `scripts/bench_times.sh
 tt` at commit 9d8a1c1 (one thread each, signoff's own start-up included; `settle` runs three
-temperatures at tt). The `model` and `calibration` times are
-the sums of their ngspice runs as their progress lines in the CI run of 5c18a9e print them, the Icarus
+temperatures at tt). The `model` and `calibration` times are the CPU seconds that `make tolerance`
+printed for them at reltol 1e-5 and 1e-4 on the nominal column at tt (tree of commit f70cc22), the Icarus
 benches' times are those of `benches/cal_logic.sh` alone, and the flow's are from a run of
 `flow/cal_flow.sh` with nothing beside it.
 
