@@ -71,12 +71,16 @@ sampling instants, because ngspice has no periodic noise analysis. The stretch n
 | least held gate in overrange (`held_gate_floor`) | -0.1 V | extracted | -0.026 V | -0.052 V | 0.062 V |
 | least comparator input in overrange (`comparator_input_floor`) | -0.1 V | extracted | 0.49 V | 0.56 V | 0.39 V |
 | gain-8 offset over 8 less gain-1 offset, change over reset 1.45 to 1.9 V | -0.5 to 0.5 mV | extracted | -4.6 uV | -4.6 uV | -4.9 uV |
-| model against the transistors, gain-8 transfer at 9 levels (`model_match`) | 1 mV | model | 0.012 mV | 0.013 mV | 0.111 mV |
-| discontinuity at the gain switch after correction, worst of 10 mismatched columns | 1 mV | model | 0.090 mV | 0.087 mV | 0.071 mV |
-| corrected offset spread, rms of 10 mismatched columns (stretch) | 100 uV | model | 8.4 uV | 6.5 uV | 7.7 uV |
+| model from block runs against the transistors, gain-8 transfer at 9 levels to 3 mV under the decision (`model_match`) | 1 mV | model | R_MODEL |
+| discontinuity at the gain switch after correction, model with each mismatched column's block runs and codes, worst of 10 | 1 mV | model | R_DISC |
+| the same on each mismatched transistor column's own reads, corrected by the engine's RTL, worst of 10 (`discontinuity_transistor`) | 1 mV | extracted | R_DISCT |
+| corrected dark level at the column, spread (rms) over 10 mismatched transistor columns (`dark_offset_transistor`) | 100 uV | extracted | R_DARK |
+| corrected offset spread on the model, rms of 10 mismatched columns (stretch) | 100 uV | model | R_SPREAD |
 | self-checking bench failures of the engine (`logic_bench`) | 0 | RTL | 0 | | |
+| the same bench on the routed netlist, functional cell models (`logic_bench_gate`) | 0 | routed | R_GATE | | |
+| engine power a column at tt, one code every 400 ns (`engine_power_per_column`) | 36 uW | routed | R_POWER | | |
 | engine outputs unknown after reset (`logic_reset`) | 0 | RTL | 0 | | |
-| worst setup and hold slack, slow and fast corners, 5% derate | 0 ns | routed | 1.84 ns setup, 0.12 ns hold | | |
+| worst setup and hold slack, slow and fast corners, 5% derate | 0 ns | routed | R_SLACK | | |
 | detailed-route DRC and antenna violations | 0 | routed | 0 and 0 | | |
 | whole-column reads in error at the typical corner alone (`readout_typical`) | 0 | extracted | 0 | | |
 | least zero-input ADC code (`adc_window_zero`) | at least 1 | extracted | 236 | 229 | 239 |
@@ -111,7 +115,7 @@ The wiring capacitance includes about 9.8 fF a capacitor unit and 44 fF on the O
 that Magic counts between the top-plate metal and the bottom plate (summed from `signoff extract` of the
 cells), as `doc/design_notes.rst` explains.
 
-Six planted faults are run in the same run, and five are caught:
+R_FAULTS
 
 | fault | slip | caught by |
 |---|---|---|
@@ -121,6 +125,8 @@ Six planted faults are run in the same run, and five are caught:
 | `cin_unit_on_p7` | one input capacitor unit of the array plan named as a 7C unit | LVS of the drawn array |
 | `cal_gain1_shift` | gain-1 results shifted left by 2 bits in place of 3 | `logic_bench` |
 | `cal_label_own_config` | calibration codes labelled by the engine's own configuration, not the one returned with them | `logic_bench` |
+| `cal_store_enable_late` | the coefficient store's clock-gate enable one clock late | `logic_bench` |
+| `model_array_gain1_setting` | the model's AC run of the array started in the gain-1 setting | `model_match` |
 
 Open in `signoff/pending`, and printed by CI:
 
@@ -179,7 +185,7 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 | `make tolerance` | the tolerance study: every row under a millivolt at the output at reltol 1e-4 and 1e-5 at tt, outside CI, table in `build/tolerance/table.rst` (`scripts/tolerance.py`) |
 | `make plots` | reruns the `inl`, `settle`, `noise` and `calibration` benches at one corner each and redraws the datasheet plots in `doc/plots` (`scripts/datasheet_plots.py`) |
 | `make datasheet-table COMMIT=X RUNS=DIR` | writes the datasheet's specification table, `doc/datasheet_rows.rst`, from the values of a signoff run of commit X (`scripts/datasheet_table.py`) |
-| `flow/cal_flow.sh` | the calibration engine through the OpenROAD flow into `build/flow`, printing slack and violations (`flow/README.md`) |
+| `flow/cal_flow.sh` | the calibration engine through the OpenROAD flow into `build/flow`, then its logic bench on the routed netlist and its power at tt from that bench's activity, printing slack, violations, gate-level failures, power and area (`flow/README.md`) |
 | `benches/cal_logic.sh bench` or `reset` | the engine's self-checking bench or its reset test in Icarus |
 | `scripts/bench_times.sh CORNER` | CPU seconds of each bench at one corner, one thread |
 
@@ -283,7 +289,7 @@ of its row to 4.2 us of the next.
 | `calibration` (command) | discontinuity_mv, residual_offset_uv, discontinuity_transistor_mv, dark_offset_transistor_uv, codes and coefficients | the same block runs at reltol 1e-4, then 84.2 us of calibration, pixel and dark rows of the same column, then Icarus | 58 s a sample |
 | `cal_bench` (command) | failures | Icarus, engine and 16 model columns | 1 s |
 | `cal_reset` (command) | unknown_outputs | Icarus, engine alone | 0.4 s |
-| `cal_flow` (command) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations | OpenROAD flow on two threads | 12 min wall, 21 min CPU |
+| `cal_flow` (command) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations, gate_bench_failures, engine_power_per_column_uw, engine_calibration_power_per_column_uw, engine_area_per_column_um2 | OpenROAD flow on two threads, the logic bench on the routed netlist in Icarus, two OpenROAD power sessions | R_FLOWTIME |
 
 CPU times marked * are from single `signoff sim` runs at tt at commits 9ed43d8 and 4c035dd, one thread
 each, while other runs shared the machine, so they run high. The others are from `scripts/bench_times.sh
