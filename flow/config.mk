@@ -31,6 +31,12 @@ export PLACE_DENSITY = 0.47
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Build the clock tree of clkbuf_4 cells with no latency balancing and no dummy loads.
+# At 50 MHz the skew that the clock gates leave costs a few hold buffers, while the
+# clkbuf_16 delay buffers and loads drew two thirds of the engine's power.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+    -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_4
+
 # timing repair
 export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.1
@@ -42,3 +48,4 @@ export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone,split
 
 # routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl

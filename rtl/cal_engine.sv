@@ -242,6 +242,18 @@ module cal_engine #(
     end
   end
 
+  // Calibration clock
+  // The divider, the scheduler and the column stores take their clock through this gate, so
+  // that between calibrations the free-running clock reaches only the correction path. Its
+  // enable must cover the enable of every gate behind it.
+  logic calibration_clk;
+
+  cal_clock_gate calibration_gate (
+    .clk(clk),
+    .enable((state == IDLE && start) || code_taken || divide_state != WAITING || entry_found),
+    .gated_clk(calibration_clk)
+  );
+
   assign next_gain1 = entry_next >= COLUMNS;
   assign next_column = COLUMN_BITS'(next_gain1 ? entry_next - COLUMNS : entry_next);
   assign entry_gain1 = entry >= COLUMNS;
@@ -256,7 +268,7 @@ module cal_engine #(
     .DIVISOR_BITS(19),
     .QUOTIENT_BITS(15)
   ) divider (
-    .clk(clk),
+    .clk(calibration_clk),
     .rst_n(rst_n),
     .start(divide_start),
     .dividend({1'b1, 14'd0, scaled5}),
@@ -270,7 +282,7 @@ module cal_engine #(
   logic schedule_clk;
 
   cal_clock_gate schedule_gate (
-    .clk(clk),
+    .clk(calibration_clk),
     .enable(divide_state != WAITING || entry_found),
     .gated_clk(schedule_clk)
   );
@@ -357,9 +369,9 @@ module cal_engine #(
     assign store_enable = (code_here && !code_pass[0]) || commit_here;
     assign store_enables[c] = store_enable;
 
-    cal_clock_gate store_gate (.clk(clk), .enable(store_enable), .gated_clk(store_clk));
+    cal_clock_gate store_gate (.clk(calibration_clk), .enable(store_enable), .gated_clk(store_clk));
     cal_clock_gate sums_gate (
-      .clk(clk),
+      .clk(calibration_clk),
       .enable(clear_passes || code_here || commit_here),
       .gated_clk(sums_clk)
     );

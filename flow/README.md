@@ -70,55 +70,79 @@ OpenROAD session a window (`flow/power.tcl`, two threads) then reads the tt Libe
 `sky130_fd_sc_hd__tt_025C_1v80`, the routed ODB, the SDC and the SPEF, reads the VCD with
 `read_vcd -scope cal_bench/engine`, and prints `report_activity_annotation`, `report_power` and the
 cell area. Every pin is annotated except those of the antenna diodes, which the Verilog netlist
-leaves out (51 of 33838 pins on the clock-gated engine). The figure is the
+leaves out (233 of 34059 pins on the engine with its calibration gate). The figure is the
 normal window, because the engine calibrates only on request and corrects codes the rest of the time.
+
+## Clock tree
+
+The input register, the five pipeline stages and the read port each take their clock through a
+`sky130_fd_sc_hd__dlclkp_2` gate on the free-running clock, as does the calibration gate
+(`calibration_gate`). The column store and sums gates, the scheduler gate and the divider are
+clocked from the calibration gate, whose enable is asserted only while a calibration starts, takes
+codes or schedules entries. Between calibrations the free-running clock therefore reaches 8 gates
+and 30 flip-flops.
+
+CTS builds the tree of `clkbuf_4` cells (`CTS_ARGS` in `flow/config.mk`), with no latency balancing
+between the gated and ungated trees and no dummy loads. The skew that the gates leave is repaired by
+hold buffers after CTS (111 on the run below). After the stock antenna repair of global routing,
+`flow/post_grt.tcl` repairs the antennas again against ratios 30 % below the limits. The detailed
+router still found 18 antennas on the run below, so one antenna repair and one more routing pass
+followed.
 
 ## Results
 
-`flow/cal_flow.sh` on the clock-gated engine with its black level (the RTL of commit 53fa949) gave:
+`flow/cal_flow.sh` on the engine with its calibration gate gave:
 
 | figure | value |
 |---|---|
-| `setup_slack_ns` | 1.0368 |
-| `hold_slack_ns` | 0.1136 |
+| `setup_slack_ns` | 2.3464 |
+| `hold_slack_ns` | 0.0999 |
 | `drc_violations` | 0 |
 | `antenna_violations` | 0 |
 | `gate_bench_failures` | 0 |
-| `engine_power_per_column_uw` | 42.99 |
-| `engine_calibration_power_per_column_uw` | 43.43 |
-| `engine_area_per_column_um2` | 7202.1 |
+| `engine_power_per_column_uw` | 14.06 |
+| `engine_calibration_power_per_column_uw` | 15.42 |
+| `engine_area_per_column_um2` | 6932.2 |
 
-The power of the normal window (687.8 uW for 16 columns) divides as follows:
+The power of the normal window (224.9 uW for 16 columns) divides as follows:
 
 | part | cells | power (uW) | per column (uW) |
 |---|---|---|---|
-| clock buffers of the ungated clock (`clk`, `clk_regs`) | 19 | 281.6 | 17.6 |
-| delay buffers that CTS adds to balance the gated trees (`delaybuf_*`) | 13 | 148.1 | 9.3 |
-| clock buffers behind the clock gates | 242 | 31.5 | 2.0 |
-| dummy clock loads (`clkload*`) | 164 | 33.7 | 2.1 |
-| clock gates (`dlclkp_2`) | 41 | 54.2 | 3.4 |
-| flip-flops | 1446 | 88.4 | 5.5 |
-| other logic | | 50.3 | 3.1 |
+| clock buffers of the free-running clock | 5 | 69.4 | 4.34 |
+| clock buffers behind the clock gates | 246 | 9.8 | 0.61 |
+| clock gates (`dlclkp_2`) | 42 | 11.2 | 0.70 |
+| flip-flops (`dfrtp`, `dfstp`, `dfxtp`, `edfxtp`) | 1865 | 84.4 | 5.27 |
+| other logic, hold buffers included | | 50.1 | 3.13 |
 
-Every clock buffer is a `clkbuf_16`, the only buffer type that CTS chose (CTS-0052 in
-`logs/.../4_1_cts.log`). The ungated trunk and the delay buffers draw two thirds of the total, while
-the registers behind the clock gates and their buffers draw little. `report_power` puts 79.8 % in its
-clock group, 12.9 % in sequential cells and 7.3 % in combinational cells. The same flow on the
-engine before clock gating gave 486.66 uW a column in the normal window and 488.90 uW in the
-calibration window, and 7134.8 um2 a column. The clock group then drew 51 % of the power and the
-sequential cells 48 %, because every flip-flop took the clock on every edge.
+`report_power` puts 40.2 % in its clock group, 37.5 % in sequential cells and 22.3 % in
+combinational cells. The buffers of the free-running clock are now the largest clock part.
+
+Earlier versions of the engine gave, with the same flow and windows:
+
+| engine | normal (uW a column) | calibration (uW a column) | area (um2 a column) |
+|---|---|---|---|
+| before clock gating | 486.66 | 488.90 | 7134.8 |
+| clock-gated, CTS defaults (`clkbuf_16`, balanced latency, dummy loads) | 42.99 | 43.43 | 7202.1 |
+| clock-gated, `clkbuf_4` tree, no calibration gate | 19.09 | 19.67 | 6804.3 |
+
+With the CTS defaults, the 19 `clkbuf_16` buffers of the ungated trunk drew 281.6 uW and the 13
+`clkbuf_16` delay buffers that balanced the gated trees drew 148.1 uW of the 687.8 uW total. The
+calibration gate then took 34 gates off the trunk, which cut the gates' power from 53.7 uW to 11.2 uW
+and the trunk's from 100.1 uW to 69.4 uW.
 
 ## Run time
 
 On this machine, with two threads, `cal_flow` took:
 
-| step | engine before clock gating | clock-gated engine |
-|---|---|---|
-| flow to the final report | 13.2 min wall, 23 CPU-min | 19.4 and 24.7 min wall, 35 and 45 CPU-min |
-| gate-level compile and run | 53 s | 6 s |
-| dump split | 6 s | 2 s |
-| two power sessions | 16 s wall, 19 CPU-s | 14 s wall, 19 CPU-s |
+| step | before clock gating | clock-gated, CTS defaults | `clkbuf_4` tree | calibration gate |
+|---|---|---|---|---|
+| flow to the final report | 13.2 min wall, 23 CPU-min | 24.7 min wall, 45 CPU-min | 27.6 min wall | 27.2 min wall |
+| whole script | | | 28.1 min wall, 51 CPU-min | 27.6 min wall, 51 CPU-min |
+| gate-level compile and run | 53 s | 6 s | 8 s | 3 s |
+| two power sessions | 16 s wall, 19 CPU-s | 14 s wall, 19 CPU-s | 14 s | 11 s |
 
-The detailed router takes most of the clock-gated engine's time: on the 24.7 min run, its first route
-left 3885 violations to repair, and the antenna repair then routed three more times (20 min in all).
-The gate-level run and the power sessions add well under a minute a run.
+The detailed router takes most of the time of every clock-gated run. On the run of the calibration
+gate, its first route left 5059 violations and took 17.1 min, and the antenna repair added one more
+pass (21.6 min in all). The `clkbuf_4` tree without the calibration gate left 4179 violations in
+13.4 min, then routed twice more after antenna repairs (22.6 min in all). The gate-level run and the
+power sessions add well under a minute a run.
