@@ -32,8 +32,8 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Build the clock tree of clkbuf_4 cells with no latency balancing and no dummy loads.
-# At 50 MHz the skew that the clock gates leave costs a few hold buffers, while the
-# clkbuf_16 delay buffers and loads drew two thirds of the engine's power.
+# At 50 MHz hold buffers repair the skew that the clock gates leave, at far less power
+# than the clkbuf_16 trunk and delay buffers of the default tree drew.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
     -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_4
 
