@@ -16,12 +16,13 @@ from their extracted layout. The engine is synthesised and routed on sky130hd by
 flow. A real-number model of the column, fitted from block simulations, carries the calibration
 figures.
 
-Every figure below comes from the CI run of ``make test`` on a clean clone at commit 4c035dd
-(2026-12-23), which ended ``SIGNOFF PASS`` on the drawn amplifier's configuration and ``SIGNOFF OPEN`` on
+Every figure below comes from the CI run of ``make test`` on a clean clone at commit fb3573c
+(2026-12-24), which ended ``SIGNOFF PASS`` on the drawn amplifier's configuration and ``SIGNOFF OPEN`` on
 the column's, with ``supply_step_vdd`` at tt and one planted fault open, unless its text names another
 run. The specification table is generated from that run's values by ``scripts/datasheet_table.py``. The
 plots were drawn by ``make plots`` (``scripts/datasheet_plots.py``) on the circuits and benches of commit
-29a638f, before the replica gate was sampled and the followers took 17.5 uA, and have not been redrawn.
+29a638f, before the replica gate was sampled, the followers took 17.5 uA and the model took its
+parameters from block runs, and have not been redrawn.
 
 Operation
 ---------
@@ -330,29 +331,53 @@ blocks with the OTA and array extracted):
      - ss_cold
      - ff_hot
    * - largest difference from the transistors (limit 1 mV)
-     - MODEL_ERROR
+     - 0.036 mV
+     - 0.054 mV
+     - 0.075 mV
    * - top transfer row, column step
-     - MODEL_TOP
+     - 60.11 mV
+     - 60.18 mV
+     - 60.08 mV
    * - Cin / Cf at gain 8, from the AC run
-     - MODEL_RATIO8
+     - 7.9746
+     - 7.9775
+     - 7.9716
    * - Cota
-     - MODEL_COTA
+     - 0.169 fF
+     - 0.170 fF
+     - 0.165 fF
    * - A0
-     - MODEL_A0
+     - 69,312
+     - 66,130
+     - 56,627
    * - G at gain 8
-     - MODEL_G8
+     - 7.9673
+     - 7.9709
+     - 7.9634
    * - G at gain 1
-     - MODEL_G1
+     - 0.99921
+     - 0.99930
+     - 0.99909
    * - Vos at gain 8, at out_cds
-     - MODEL_VOS8
+     - 8.443 mV
+     - 7.504 mV
+     - 9.224 mV
    * - Vos at gain 1, at out_cds
-     - MODEL_VOS1
+     - 1.248 mV
+     - 1.074 mV
+     - 1.409 mV
    * - S/H gain a
-     - MODEL_SH
+     - 0.79697
+     - 0.79545
+     - 0.79732
    * - pedestal
-     - MODEL_PED
+     - 27.586 mV
+     - 27.531 mV
+     - 27.603 mV
    * - threshold at the column
-     - MODEL_THR
+     - 63.065 mV
+     - 63.060 mV
+     - 63.069 mV
 
 The clip limits are taken from the OTA but no gain-8 row reaches them.
 
@@ -385,7 +410,11 @@ notes give the table.
 .. include:: datasheet_rows.rst
 
 The ``calibration`` bench runs 10 mismatched columns at each corner (see Correction across the gain
-switch). CAL_SUMMARY
+switch). Over those 30 columns the corrected jump on the model is at most 0.142, 0.109 and 0.169 mV and
+on the transistor columns' own reads at most 0.162, 0.128 and 0.199 mV at tt, ss_cold and ff_hot. The
+gain coefficients are 1.2541 to 1.2609 at gain 8 and 1.2516 to 1.2603 at gain 1 (the S/H gain near
+0.80 sets them near 1.25), and no column is flagged. The decision of the 30 columns lies between 61.66
+and 65.27 mV.
 
 Transfer and linearity
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -415,7 +444,36 @@ those codes with a black level of 256 words, then corrects:
   of 0.2 to 3 mV. These give the specification's ``discontinuity`` and the ``offset_spread`` (stretch).
 
 A dark level common to every column is what an optical-black clamp removes, so the row
-``dark_offset_transistor`` holds the spread over columns and the mean is given here. CAL_DARK
+``dark_offset_transistor`` holds the spread over columns and the mean is given here. Over the 10 columns of each corner the
+corrected dark level at the column is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - mean, common to every column
+     - 113.1 uV
+     - 86.4 uV
+     - 17.9 uV
+   * - spread, rms over columns (limit 100 uV)
+     - 55.7 uV
+     - 48.1 uV
+     - 63.6 uV
+   * - least and greatest column
+     - 30.6 to 192.3 uV
+     - 5.7 to 164.2 uV
+     - -74.7 to 128.2 uV
+
+Most of the spread is the read noise that the calibration freezes into each column's offset: the
+offset is the mean of 8 zero rows, so its noise is the read noise over the square root of 8 (39, 36 and
+42 uV), and it stays fixed until the next calibration. The mean is
+positive because a pixel row's column drifts down between the CDS samples, where the calibration row's
+vcal level does not. On the model the corrected offset spread (``offset_spread``, stretch) is 41.0,
+47.0 and 54.7 uV.
 
 .. figure:: plots/corrected_switch.png
 
@@ -438,7 +496,7 @@ The held sample rejects a move of vdd after the hold because both follower gates
 phi_sh. The ``supply_step`` bench steps vdd by 10 mV, with vsh and vped following it, before the
 reset sample, between the CDS samples or inside the read window of a gain-8 read near 300 mV, and
 compares out_ref - out over the whole read window with the same run without a step (reltol 1e-5, bench
-pixel on the column, OTA and array extracted). The largest move is 146.5 uV at tt, 141.4 uV at ss_cold and
+pixel on the column, OTA and array extracted). The largest move is 146.55 uV at tt, 141.4 uV at ss_cold and
 46.8 uV at ff_hot, against one LSB (146 uV). The row is open at tt. The worst instant is the step between the
 CDS samples, which the CDS amplifier carries into out_cds through the drawn array's and the OTA's
 connections to vdd. The S/H passes it as common mode (31 to 54 uV of its own in ``sh_supply_step``).
@@ -456,7 +514,7 @@ multiplexer onto a 1.5 pF bus that holds the previous column's level. The ``bus_
 out and out_ref at 6.0 us of a row through a transmission gate and 300 Ohm of kit resistor onto buses
 precharged to 0.3 V or 1.4 V, for a dark read and a gain-8 read near 300 mV, and reads out_ref - out on
 the buses against the same column undisturbed (reltol 1e-5). It comes within 73 uV and stays there
-after 184 ns at tt, 264 ns at ss_cold and 133 ns at ff_hot (limit 350 ns). The worst case is the bright
+after 184 ns at tt, 264 ns at ss_cold and 132 ns at ff_hot (limit 350 ns). The worst case is the bright
 read onto a bus at 0.3 V, where the follower cuts off and its 17.5 uA load slews the bus back up.
 
 Noise
@@ -533,12 +591,18 @@ and the bias trim brings it back (see Standby and trim).
      - 2,165 um2 (51.3 x 42.2 um), 227 fF of wiring
    * - drawn capacitor array with its switches
      - 9,085 um2, 661 fF of wiring
-   * - calibration engine, 16 columns, routed on sky130hd
-     - 118,531 um2 of cells (12,729 instances with tap cells, 1,846 flip-flops) on a 514 x 514 um die
+   * - calibration engine, routed on sky130hd, a column
+     - 6,932 um2 of cells (one engine of 16 columns: 12,616 instances with tap cells, 1,865 flip-flops
+       and 42 clock gates on a 513 x 513 um die)
 
 The drawn areas come from the ``cds_amp`` configuration's extraction. The engine's figures come from the
-``cal_flow`` bench of the CI run, which routed it in 771 s on two threads with 1.84 ns of setup slack
-(slow corner) and 0.12 ns of hold slack (fast corner).
+``cal_flow`` bench of the CI run, which routed it in 1,936 s on two threads beside the simulations,
+with 2.35 ns of setup slack (slow corner) and 0.10 ns of hold slack (fast corner). Its power at tt,
+from the switching activity of its own logic bench on the routed netlist over 8 rows of one code every
+400 ns, is 14.06 uW a column (224.9 uW for 16 columns), and 15.42 uW a column over a calibration pass
+(row ``engine_power_per_column``, limit 36 uW). The clock takes 40% of it, the flip-flops 38% and the
+other logic 22%. The same bench on the routed netlist with the kit's functional cell models gives no
+failure (row ``logic_bench_gate``).
 
 After the supply ramp, the bias core reaches 1% of its final current in 1.2 to 1.4 us and the sink in
 6.9 us, at every corner and for both 1 us and 1 ms ramps (``startup`` row). The sink's gate is sampled
@@ -581,8 +645,10 @@ The hold flatness now reads 5.5 to 10.4 uV at every crossing. The reset loop kee
 margin at ss, -40 C with low resistors and capacitors, the least of all runs.
 
 Mismatch runs in CI, with the kit's mismatch models and fixed seeds: 18 whole-column readouts without an
-error, 30 gain-8 gains of 7.9552 to 7.9805, a gain decision of 58.85 to 67.57 mV (mean +/- 3 sigma of
-30 samples at each corner), and 30 calibrated columns as above.
+error, 30 gain-8 gains of 7.9573 to 7.9785, a gain decision of 58.97 to 67.79 mV (mean +/- 3 sigma of
+30 samples at each corner), and 30 calibrated columns as above. The column's blocks were reordered in
+this run (comparator before the S/H, see the design notes), so every mismatch sample draws differently
+from the runs before it.
 
 Not covered
 -----------
@@ -594,10 +660,13 @@ Not covered
 - Columns sharing the reference lines and the ADC bus, and coupling through the substrate, are not
   simulated. The S/H hold reference vhr is assumed quiet.
 - The ADC is an ideal 12-bit quantizer in the benches and the model.
-- The calibration of mismatched columns repeats each level's code for the 8 rows of a pass, with no
-  row noise, and the model is swept with that column's parameters fitted from its own calibration rows.
-- The engine's routed layout is checked by the router's DRC and antenna checks only. It has no LVS
-  (the flow's ``make lvs`` does not run as installed) and no gate-level simulation.
+- The calibration bench simulates each level of a mismatched column once on transistors and adds each
+  read's noise at the held output, sized from ``.noise`` and carried by the column's own slope. Noise
+  that is not small-signal, or that differs between rows of a level in other ways, is not simulated.
+- The engine's routed layout is checked by the router's DRC and antenna checks and by its logic bench
+  on the routed netlist with functional, zero-delay cell models. It has no LVS (the flow's ``make
+  lvs`` does not run as installed) and no timing-annotated simulation. Its power comes from that
+  zero-delay activity, so glitch power is not counted.
 - The crossing corners run outside CI, and two results there stand unmet (see above).
 - supply_step_vdd is open at tt (see Supply rejection).
 - The cold start of the ``standby`` bench holds the row driver and the levels at their idle levels

@@ -365,6 +365,30 @@ Wider decision spread
    the bias gained its trim segments and standby switches and the S/H its sampled replica. No run has
    yet isolated which change widened the spread.
 
+Calibration engine
+------------------
+
+Engine power after clock gating
+   With the coefficient store, the calibration sums, the pipeline, the divider and the read port behind
+   41 clock gates, the flow's power at tt from the logic bench's own activity fell from 486.7 to 43.0 uW
+   a column, against 36 uW. Two thirds of the rest was clock tree that runs every cycle: CTS built the
+   whole tree of clkbuf_16 cells and added delay buffers and dummy loads to balance the latency of the
+   gated trees against the ungated one. The clock tree is now built of clkbuf_4 cells with no latency
+   balancing and no dummy loads, which gave 19.1 uW, and one more gate, enabled only while a calibration
+   runs, now clocks the 32 per-column gates, the scheduler and the divider, so that between calibrations
+   the free-running clock reaches 8 gates and 30 flip-flops. That gave 14.1 uW a column. The skew that
+   the gates leave costs about 110 hold buffers at the fast corner.
+
+Flow time of the gated engine
+   The clock-gated engine's detailed route starts with 4,000 to 5,000 violations, mostly met1 shorts and
+   spacing, where the engine before gating had about half as many, and the antenna repair then routes it
+   once or twice more. The flow took 13 minutes and 23 CPU-minutes before gating and 25 to 28 minutes and
+   46 to 51 CPU-minutes since. A repair of antennas against ratios 30% under the limits after global
+   routing (``flow/post_grt.tcl``) cut the extra passes from two to one on one run. A run at 30%
+   utilization and a placement density of 0.35 (against 40% and 0.47) still left 4,145 violations on
+   the first route and needed an antenna pass, so it was stopped there and not kept. The first route's
+   congestion is not solved.
+
 Model from block runs
 ---------------------
 

@@ -259,7 +259,7 @@ times tighter, and with the model's parameters taken from block runs alone.
        0.8% was the 7C output plate's wiring to the input plates, which counts as input capacitance
        at gain 8, and 0.17 fF of the OTA's own output-to-input coupling. Both are in the model's
        equations, from an AC run of the array and of the OTA.
-     - row ``model_match`` (REVIEW_MODEL), fault ``model_array_gain1_setting``
+     - row ``model_match`` (0.036, 0.054 and 0.075 mV at tt, ss_cold and ff_hot), fault ``model_array_gain1_setting``
    * - V2
      - The discontinuity and the corrected offset spread held by construction, because the same
        calibration rows set the model column and the engine's codes.
@@ -267,7 +267,7 @@ times tighter, and with the model's parameters taken from block runs alone.
      - Discontinuity and dark offset also measured on mismatched transistor columns corrected by the
        engine's RTL with their own calibration codes, with seeded read noise sized from .noise. The
        model's block runs draw the same mismatch as the column they stand for.
-     - rows ``discontinuity_transistor`` (REVIEW_DISC) and ``dark_offset_transistor`` (REVIEW_DARK)
+     - rows ``discontinuity_transistor`` (at most 0.162, 0.128 and 0.199 mV) and ``dark_offset_transistor`` (55.7, 48.1 and 63.6 uV rms)
    * - V3
      - The held gate froze vsh at phi_sh while the replica gate followed vped, so a 10 mV vdd step
        after the hold moved out_ref - out by 9.8 mV.
@@ -285,7 +285,7 @@ times tighter, and with the model's parameters taken from block runs alone.
        stage, the divider and its scheduler and the read port are clock-gated with the library's
        clock-gate cell, and the flow reports the engine's power at tt from the routed netlist's own
        switching activity in the logic bench.
-     - row ``engine_power_per_column`` (REVIEW_POWER), fault ``cal_store_enable_late``
+     - row ``engine_power_per_column`` (14.06 uW a column at tt), fault ``cal_store_enable_late``
    * - V5
      - Switched onto a 1.5 pF bus holding another column's level, out_ref - out took 768 to 923 ns to
        come within 73 uV, against about 400 ns a column in the ADC channel.

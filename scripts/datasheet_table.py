@@ -21,6 +21,8 @@ VIEWS = {
     "cal_flow": "routed", "supply_step": "extracted", "bus_settle": "extracted",
     "standby": "extracted",
 }
+# rows whose bench runs the model but whose figure is read on transistors
+ROW_VIEWS = {"discontinuity_transistor": "extracted", "dark_offset_transistor": "extracted"}
 DRAWN = "layout"
 
 
@@ -76,11 +78,15 @@ def limit_text(row):
         return f"{number(row['min'])} to {number(row['max'])}{unit}"
     if "max" in row:
         return f"at most {number(row['max'])}{unit}"
-    return f"at least {number(row['min'])}{unit}"
+    if "min" in row:
+        return f"at least {number(row['min'])}{unit}"
+    return "none"
 
 
 def margin(row, values):
-    """Least distance to the limit over the values, negative when one misses."""
+    """Least distance to the limit over the values, negative when one misses, None with no limit."""
+    if "max" not in row and "min" not in row:
+        return None
     distances = []
     for value in values:
         if "max" in row:
@@ -114,6 +120,8 @@ def table(configs, runs, commit):
             bench = row["figure"].split(".")[0]
             if config.endswith("cds_amp.toml"):
                 view = DRAWN
+            elif name in ROW_VIEWS:
+                view = ROW_VIEWS[name]
             elif bench in VIEWS:
                 view = VIEWS[bench]
             else:
@@ -122,7 +130,8 @@ def table(configs, runs, commit):
                 raise TableError(f"row {name} has no value in {run}")
             per_corner = values[name]
             cells = [cell(per_corner[corner]) if corner in per_corner else "" for corner in CORNERS]
-            least = min(margin(row, [v for v, _ in per_corner[c]]) for c in per_corner)
+            margins = [margin(row, [v for v, _ in per_corner[c]]) for c in per_corner]
+            least = None if None in margins else min(margins)
             about = row.get("about", name)
             if row.get("stretch") and "stretch" not in about:
                 about += " (stretch)"
@@ -133,7 +142,7 @@ def table(configs, runs, commit):
             unit = f" {row['unit']}" if row.get("unit") else ""
             lines += [f"   * - {about} (``{name}``)", f"     - {limit_text(row)}",
                       f"     - {view}"] + [f"     - {text}".rstrip() for text in cells] + \
-                     [f"     - {number(least)}{unit}"]
+                     [f"     - {number(least)}{unit}" if least is not None else "     - no limit"]
     lines.append("")
     return "\n".join(lines)
 

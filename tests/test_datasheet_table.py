@@ -21,6 +21,8 @@ class Margins(unittest.TestCase):
 
     def test_miss_is_negative(self):
         self.assertAlmostEqual(table.margin({"max": 73}, [98.4]), -25.4)
+        self.assertIsNone(table.margin({"unit": "um2"}, [6932.2]))
+        self.assertEqual(table.limit_text({"unit": "um2"}), "none")
 
 
 class Cells(unittest.TestCase):

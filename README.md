@@ -29,15 +29,15 @@ is compared with the transistors and carries the calibration of mismatched colum
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on a clean clone at commit 4c035dd
-(2026-12-23), in which `signoff run` ended `SIGNOFF PASS` on `signoff/cds_amp.toml` and `SIGNOFF OPEN`
+Every figure below comes from the CI run of `make test` on a clean clone at commit fb3573c
+(2026-12-24), in which `signoff run` ended `SIGNOFF PASS` on `signoff/cds_amp.toml` and `SIGNOFF OPEN`
 on `signoff/column.toml`: every row but one is met at every corner, and what is open stands in
 `signoff/pending` (below). The values are read from `build/signoff/column/spec/values.csv` and, for the
 drawn cells, `build/signoff/cds_amp/spec/values.csv`. The datasheet (`doc/datasheet.rst`) gives every
 row with its margin. The view column says what was simulated. "Extracted" means that the OTA and the
 capacitor array with its switches were simulated from their extracted layout (C only, Magic), with the
 bias, sink, comparator and S/H on their schematics. "Model" means the real-number model with parameters
-fitted at the corner from runs on that view, and "RTL" and "routed" the engine in Icarus and after the
+taken at the corner from block runs on that view, and "RTL" and "routed" the engine in Icarus and after the
 OpenROAD flow. Signoff's own column table labels those rows "schematic" because the bench still holds
 schematic blocks, while the `cds_amp` table labels its two rows "layout". The noise figure is a `.noise`
 estimate with sampled kT/C added, at 105 C, integrated from 10 Hz with the weighting of the real
@@ -50,37 +50,37 @@ sampling instants, because ngspice has no periodic noise analysis. The stretch n
 | the same, each of six mismatch samples (`readout_mismatch`) | 0 | extracted | 0 in all 18 | | |
 | column power, both supplies | 400 uW at tt | extracted | 389.8 uW | | |
 | gain-8 closed-loop gain before correction | 7.84 to 8.16 | extracted | 7.9677 | 7.9712 | 7.9632 |
-| the same, ten mismatch samples a corner (`gain8_mismatch`) | 7.84 to 8.16 | extracted | 7.955 to 7.981 over all 30 | | |
-| INL, column line to S/H output, gain 8 | 0.15% | extracted | 0.0076% | 0.0146% | 0.0054% |
-| INL, column line to S/H output, gain 1 | 0.15% | extracted | 0.0098% | 0.0183% | 0.0067% |
+| the same, ten mismatch samples a corner (`gain8_mismatch`) | 7.84 to 8.16 | extracted | 7.957 to 7.978 over all 30 | | |
+| INL, column line to S/H output, gain 8 | 0.15% | extracted | 0.0077% | 0.0143% | 0.0055% |
+| INL, column line to S/H output, gain 1 | 0.15% | extracted | 0.0098% | 0.0183% | 0.0066% |
 | gain-8 settling of a 0.6 V step to 0.1%, bench pixel on the column | 1000 ns at ss_cold | extracted | | 609 ns (-40 C), 714 ns (105 C) | |
-| the same at each corner's own temperature (`settling_every_corner`) | 1000 ns | extracted | 541 ns | 609 ns | 454 ns |
+| the same at each corner's own temperature (`settling_every_corner`) | 1000 ns | extracted | 541 ns | 609 ns | 455 ns |
 | gain-8 noise, input referred, 105 C | 150 uV (stretch 90 uV) | extracted | 110.3 uV | 101.3 uV | 120.2 uV |
 | OTA phase margin, gain-8 transfer | 45 deg | extracted | 102 | 105 | 100 |
 | OTA phase margin, gain-1 transfer | 45 deg | extracted | 64 | 67 | 61 |
 | OTA phase margin, reset loop | 45 deg | extracted | 58.7 | 56.6 | 57.9 |
-| gain decision, mean +/- 3 sigma of 30 mismatch samples | 55 to 72 mV | schematic | 59.3 to 67.3 mV | 58.8 to 67.6 mV | 59.2 to 67.5 mV |
+| gain decision, mean +/- 3 sigma of 30 mismatch samples | 55 to 72 mV | schematic | 59.4 to 67.4 mV | 59.0 to 67.8 mV | 59.5 to 67.4 mV |
 | start-up of bias core and sink, worse of 1 us and 1 ms ramps | 20 us | schematic | 6.9 us | 6.9 us | 6.9 us |
 | held output flat over the read window (`hold_flat`) | 73 uV | extracted | 5.9 uV | 5.6 uV | 6.7 uV |
-| 10 mV vdd step before, between or after the CDS samples, largest move of out_ref - out over the read window (`supply_step_vdd`) | 146 uV | extracted | **146.5 uV** (open) | 141.4 uV | 46.8 uV |
+| 10 mV vdd step before, between or after the CDS samples, largest move of out_ref - out over the read window (`supply_step_vdd`) | 146 uV | extracted | **146.55 uV** (open) | 141.4 uV | 46.8 uV |
 | the S/H alone, 10 mV vdd step while tracking or holding (`sh_supply_step`) | 73 uV | schematic | 31.1 uV | 54.0 uV | 27.4 uV |
-| outputs switched onto a 1.5 pF bus at 0.3 or 1.4 V, within 73 uV of the undisturbed read (`bus_settle`) | 350 ns | extracted | 184 ns | 264 ns | 133 ns |
+| outputs switched onto a 1.5 pF bus at 0.3 or 1.4 V, within 73 uV of the undisturbed read (`bus_settle`) | 350 ns | extracted | 184 ns | 264 ns | 132 ns |
 | column current from vdd and vpix in standby (`standby_current`) | 2 uA | extracted | 0.0043 uA | 0.00024 uA | 1.2 uA |
 | first row within 2 mV of its steady read after pd falls (`wake_row`) | row 1 | extracted | 1 | 1 | 1 |
 | the same after a 1 us supply ramp from 0 V (`cold_start_row`) | row 1 | extracted | 1 | 1 | 1 |
 | least held gate in overrange (`held_gate_floor`) | -0.1 V | extracted | -0.026 V | -0.052 V | 0.062 V |
 | least comparator input in overrange (`comparator_input_floor`) | -0.1 V | extracted | 0.49 V | 0.56 V | 0.39 V |
 | gain-8 offset over 8 less gain-1 offset, change over reset 1.45 to 1.9 V | -0.5 to 0.5 mV | extracted | -4.6 uV | -4.6 uV | -4.9 uV |
-| model from block runs against the transistors, gain-8 transfer at 9 levels to 3 mV under the decision (`model_match`) | 1 mV | model | R_MODEL |
-| discontinuity at the gain switch after correction, model with each mismatched column's block runs and codes, worst of 10 | 1 mV | model | R_DISC |
-| the same on each mismatched transistor column's own reads, corrected by the engine's RTL, worst of 10 (`discontinuity_transistor`) | 1 mV | extracted | R_DISCT |
-| corrected dark level at the column, spread (rms) over 10 mismatched transistor columns (`dark_offset_transistor`) | 100 uV | extracted | R_DARK |
-| corrected offset spread on the model, rms of 10 mismatched columns (stretch) | 100 uV | model | R_SPREAD |
+| model from block runs against the transistors, gain-8 transfer at 9 levels to 3 mV under the decision (`model_match`) | 1 mV | model | 0.036 mV | 0.054 mV | 0.075 mV |
+| discontinuity at the gain switch after correction, model with each mismatched column's block runs and codes, worst of 10 | 1 mV | model | 0.142 mV | 0.109 mV | 0.169 mV |
+| the same on each mismatched transistor column's own reads, corrected by the engine's RTL, worst of 10 (`discontinuity_transistor`) | 1 mV | extracted | 0.162 mV | 0.128 mV | 0.199 mV |
+| corrected dark level at the column, spread (rms) over 10 mismatched transistor columns (`dark_offset_transistor`) | 100 uV | extracted | 55.7 uV (mean 113.1 uV) | 48.1 uV (mean 86.4 uV) | 63.6 uV (mean 17.9 uV) |
+| corrected offset spread on the model, rms of 10 mismatched columns (stretch) | 100 uV | model | 41.0 uV | 47.0 uV | 54.7 uV |
 | self-checking bench failures of the engine (`logic_bench`) | 0 | RTL | 0 | | |
-| the same bench on the routed netlist, functional cell models (`logic_bench_gate`) | 0 | routed | R_GATE | | |
-| engine power a column at tt, one code every 400 ns (`engine_power_per_column`) | 36 uW | routed | R_POWER | | |
+| the same bench on the routed netlist, functional cell models (`logic_bench_gate`) | 0 | routed | 0 | | |
+| engine power a column at tt, one code every 400 ns (`engine_power_per_column`) | 36 uW | routed | 14.06 uW (15.42 uW in a calibration pass) | | |
 | engine outputs unknown after reset (`logic_reset`) | 0 | RTL | 0 | | |
-| worst setup and hold slack, slow and fast corners, 5% derate | 0 ns | routed | R_SLACK | | |
+| worst setup and hold slack, slow and fast corners, 5% derate | 0 ns | routed | 2.35 ns setup, 0.10 ns hold | | |
 | detailed-route DRC and antenna violations | 0 | routed | 0 and 0 | | |
 | whole-column reads in error at the typical corner alone (`readout_typical`) | 0 | extracted | 0 | | |
 | least zero-input ADC code (`adc_window_zero`) | at least 1 | extracted | 236 | 229 | 239 |
@@ -115,7 +115,7 @@ The wiring capacitance includes about 9.8 fF a capacitor unit and 44 fF on the O
 that Magic counts between the top-plate metal and the bottom plate (summed from `signoff extract` of the
 cells), as `doc/design_notes.rst` explains.
 
-R_FAULTS
+Eight planted faults are run in the same run, and seven are caught:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -130,16 +130,17 @@ R_FAULTS
 
 Open in `signoff/pending`, and printed by CI:
 
-- `supply_step_vdd` at tt: 146.5 uV against 146 uV. A 10 mV vdd step between the CDS samples reaches
+- `supply_step_vdd` at tt: 146.55 uV against 146 uV. A 10 mV vdd step between the CDS samples reaches
   out_cds through the drawn array's and the OTA's connections to vdd, and the S/H passes it on. Three
   attempts and the split by block are recorded in `doc/attempts/supply_step_vdd.rst`.
 - the `sh_load_narrow` fault, as above.
-- review findings V1, V2, V4 and V8 and the drawing of the other leaf cells, under keys with no colon.
+- the drawing of the comparator, S/H, sink and bias at the column pitch and the column strip, under
+  keys with no colon.
 
 The supply, bus and standby figures of the same run: a 10 mV vdd step moves out_ref - out by at most
-146.5, 141.4 and 46.8 uV at tt, ss_cold and ff_hot over the read window, and a 10 mV vpix step by
+146.55, 141.4 and 46.8 uV at tt, ss_cold and ff_hot over the read window, and a 10 mV vpix step by
 400, 320 and 507 uV, which the bench pixel sets (no limit). Switched onto a 1.5 pF bus at 0.3 or
-1.4 V, out_ref - out is within 73 uV of its undisturbed read after 184, 264 and 133 ns. In standby
+1.4 V, out_ref - out is within 73 uV of its undisturbed read after 184, 264 and 132 ns. In standby
 the column draws 0.0043, 0.00024 and 1.2 uA, and the second row after pd falls, or after a 1 us supply
 ramp from 0 V, reads within 2 mV of the steady read at every corner. The bias trim steps the current by
 0.82, 0.89, 1.00 and 1.10 of code 2. It is shown in `make crossings` and not in CI, because two more CI
@@ -149,7 +150,9 @@ settling) and at ss_cold code 3 (306 uW, 577 ns), as the design notes give (run 
 The tolerance study (`make tolerance`, at commit 04d5147, tt) ran every row under a millivolt at the
 output at reltol 1e-4 and 1e-5. `model_match` moved by 0.37 of its limit and the gain-8 INL by 0.24, so
 the model and `inl` run at 1e-5, as `supply_step`, `bus_settle` and the S/H's supply runs do. Every other
-row moved by under 0.02 of its limit. The table is in `doc/design_notes.rst`.
+row moved by under 0.02 of its limit. A second study on the tree of commit f70cc22 found the model
+still needing 1e-5 and the transistor calibration rows moving by about a hundredth of their limits at
+1e-4, where the calibration bench runs. The tables are in `doc/design_notes.rst`.
 
 The final CI run, of `.ci/run` on a clean clone at commit 5e523a4, which adds checks that each
 supply step reached its supply and printed exactly the same values, took 28 minutes of wall time on
@@ -289,7 +292,7 @@ of its row to 4.2 us of the next.
 | `calibration` (command) | discontinuity_mv, residual_offset_uv, discontinuity_transistor_mv, dark_offset_transistor_uv, codes and coefficients | the same block runs at reltol 1e-4, then 84.2 us of calibration, pixel and dark rows of the same column, then Icarus | 58 s a sample |
 | `cal_bench` (command) | failures | Icarus, engine and 16 model columns | 1 s |
 | `cal_reset` (command) | unknown_outputs | Icarus, engine alone | 0.4 s |
-| `cal_flow` (command) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations, gate_bench_failures, engine_power_per_column_uw, engine_calibration_power_per_column_uw, engine_area_per_column_um2 | OpenROAD flow on two threads, the logic bench on the routed netlist in Icarus, two OpenROAD power sessions | R_FLOWTIME |
+| `cal_flow` (command) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations, gate_bench_failures, engine_power_per_column_uw, engine_calibration_power_per_column_uw, engine_area_per_column_um2 | OpenROAD flow on two threads, the logic bench on the routed netlist in Icarus, two OpenROAD power sessions | 28 min wall, 51 CPU-min |
 
 CPU times marked * are from single `signoff sim` runs at tt at commits 9ed43d8 and 4c035dd, one thread
 each, while other runs shared the machine, so they run high. The others are from `scripts/bench_times.sh
