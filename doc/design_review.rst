@@ -7,7 +7,8 @@ design now carries, and the run that shows the fix holding. Rows are those of ``
 and figures come from the CI run of ``signoff run signoff/column.toml`` at commit 5c18a9e, worst
 over the three corners, with the OTA and the capacitor array simulated from their extracted layout and
 the other blocks from their schematics. Every finding of the first three reviews has a run. The last
-review's figures come from the CI run at commit 4c035dd, and four of its findings are still open.
+review's figures come from the CI run at commit fb3573c. Every finding of it has a run, and the row of
+V3 at tt is still open.
 
 First review
 ------------
@@ -276,7 +277,7 @@ times tighter, and with the model's parameters taken from block runs alone.
        a copy of its capacitors and far plate. C_H and Catt shrink to 0.42 pF and 45 fF so that both
        pairs fit the column's capacitor area.
      - rows ``supply_step_vdd`` and ``sh_supply_step``, fault ``replica_switch_missing``
-       (146.5, 141.4 and 46.8 uV at tt, ss_cold and ff_hot,
+       (146.55, 141.4 and 46.8 uV at tt, ss_cold and ff_hot,
        open at tt; 31.1, 54.0 and 27.4 uV for the S/H alone)
    * - V4
      - The calibration engine drew more power than the analog column, mostly in its clock tree.

@@ -154,10 +154,15 @@ row moved by under 0.02 of its limit. A second study on the tree of commit f70cc
 still needing 1e-5 and the transistor calibration rows moving by about a hundredth of their limits at
 1e-4, where the calibration bench runs. The tables are in `doc/design_notes.rst`.
 
-The final CI run, of `.ci/run` on a clean clone at commit 5e523a4, which adds checks that each
-supply step reached its supply and printed exactly the same values, took 28 minutes of wall time on
-this 8-core machine and 154 CPU-minutes (`/usr/bin/time -v`), of which the engine's flow is about 20
-CPU-minutes on two threads, so a 2-core machine needs about 82 minutes. Outside CI, the crossing runs (`make crossings` at commit 9ed43d8,
+The final CI run, of `.ci/run` on a clean clone at commit 8185925 (the same circuits, benches and
+figures as fb3573c, with the datasheet-table script and its tests changed), exited 0 after 44 minutes
+of wall time on this 8-core machine and 197 CPU-minutes (`/usr/bin/time -v`), over the budget of 180.
+The engine's flow alone took 30 minutes of wall time on two threads (about 60 CPU-minutes, against 21
+before clock gating, because of the gated engine's detailed route), and the calibration bench's
+transistor rows added about 10 CPU-minutes. A 2-core machine needs about 100 minutes. The budget is
+listed as open in `signoff/pending` (`ci_cpu_budget`). The run before it, at fb3573c, took 47
+minutes and 184 CPU-minutes while a second flow shared the machine for its first 20 minutes.
+Outside CI, the crossing runs (`make crossings` at commit 9ed43d8,
 OTA and array extracted) read every row without error. They miss the power limit at three crossings
 at code 2 and the S/H's own supply step at one, as the design notes record. Column power at tt moves from
 328 to 486 uW as the resistors go from high to low at code 2. The CI run's readout prints 280 uW at
