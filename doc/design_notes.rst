@@ -379,6 +379,13 @@ Engine power after clock gating
    the free-running clock reaches 8 gates and 30 flip-flops. That gave 14.1 uW a column. The skew that
    the gates leave costs about 110 hold buffers at the fast corner.
 
+Corrected words that do not follow the column
+   The calibration bench took the jump at the switch from lines through the corrected words, so an
+   engine whose words stood still, or moved at half the rate at one gain, would have shown a small
+   jump and a small dark spread. The line fits now fail unless the corrected words follow the column
+   within 25% of one word a word at each gain. Replayed on the saved engine logs of the 30 columns of
+   the CI run of 8185925, every model sweep and every transistor column passes the check.
+
 Flow time of the gated engine
    The clock-gated engine's detailed route starts with 4,000 to 5,000 violations, mostly met1 shorts and
    spacing, where the engine before gating had about half as many, and the antenna repair then routes it
@@ -396,7 +403,9 @@ Gain-8 ratio of the array and the column's gain
    With parameters from block runs alone, the model's gain 8 came out 0.8% under the column's (7.911
    from the netlist's capacitances against 7.968 measured), and a fitted loss term took it up. An AC run
    of the extracted array alone, with its switches held in the gain-8 setting, reads 1,748.4 fF from the
-   summing node to the input plates where the netlist's Cin and its wiring give 1,726.6 fF. The 7C's
+   summing node to the input plates where the netlist's Cin and its wiring give 1,726.6 fF (design runs
+   of ``model/decks/blocks_static.spice`` and a sum over the extracted netlist of ``cds_gain`` at tt, on
+   the tree of commit 7fe0f69, not kept; the CI run of fb3573c prints the same gain-8 ratio, 7.9746). The 7C's
    output plate p7 is shorted onto the summing node at gain 8, and its wiring carries 21.8 fF to the
    input plates' net, so at gain 8 that coupling is input capacitance. At gain 1 the same plate follows
    out_cds and the coupling only loads the output. The model now takes the summing node's capacitance to
@@ -411,7 +420,8 @@ Block runs of a mismatched column
    own is a different random column from the column run of the same seed. Each block deck therefore
    instantiates the column's devices in the column run's order (bench pixel, line, bias, comparator,
    S/H, OTA, array), the blocks not under test parked at 0 V, and places every other kit device after
-   the block under test. A listing of the expanded netlists at seed 1 showed the same delvto on all
+   the block under test. A listing of the expanded netlists at seed 1 (a design run on the tree of commit eca03b8, not kept)
+   showed the same delvto on all
    240 MOSFETs and the same value on every MIM capacitor of the bias, comparator, S/H and CDS amplifier in
    the whole-column run and in the CDS block deck. The column's blocks were reordered (comparator before
    the S/H) so that the decision bench needs no parked S/H, which had cost it 80% more time.

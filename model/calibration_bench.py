@@ -25,6 +25,8 @@ SWEEP_HALF = 0.004
 SWEEP_POINT = 50e-6
 DARK_STEPS = np.arange(1, 16) * 0.2e-3
 BLACK_LEVEL = 256
+# least agreement of the corrected words' slope with the column beside the switch
+SLOPE_TOLERANCE = 0.25
 
 # reads of each transistor row, as many as the engine takes in a calibration pass, and of the dark
 # row, enough that the spread over columns is their fixed pattern and not the reads' own noise
@@ -60,6 +62,12 @@ def line_jump(step, word, gain8, threshold, near):
                            "switch do not make two lines")
     line8 = np.polyfit(step[below], word[below], 1)
     line1 = np.polyfit(step[above], word[above], 1)
+    # corrected words must follow the column at one word a WORD, so that a stuck or mis-scaled
+    # engine cannot show a small jump
+    for gain, line in ((8, line8), (1, line1)):
+        if abs(line[0] * WORD - 1.0) > SLOPE_TOLERANCE:
+            raise fit.FitError(f"the corrected gain-{gain} words follow the column at "
+                               f"{line[0] * WORD:.3f} of a word a word")
     return np.polyval(line1, threshold) - np.polyval(line8, threshold)
 
 

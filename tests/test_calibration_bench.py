@@ -158,6 +158,16 @@ class Transistor(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             bench.transistor_figures(reads(offsets=(0.001, 0.0015, 0.0025, 0.0035)), THRESHOLD)
 
+    def test_stuck_or_halved_words_fail(self):
+        stuck = [(kind, step, gain, 3440 if kind == "pixel" else word)
+                 for kind, step, gain, word in reads()]
+        with self.assertRaises(fit.FitError):
+            bench.transistor_figures(stuck, THRESHOLD)
+        halved = [(kind, step, gain, word // 2 if kind == "pixel" and gain == 1 else word)
+                  for kind, step, gain, word in reads()]
+        with self.assertRaises(fit.FitError):
+            bench.transistor_figures(halved, THRESHOLD)
+
     def test_saturated_dark_or_too_few_reads_fail(self):
         with self.assertRaises(fit.FitError):
             bench.transistor_figures(reads(dark_uv=-6000), THRESHOLD)
