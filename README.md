@@ -161,7 +161,10 @@ The engine's flow alone took 30 minutes of wall time on two threads (about 60 CP
 before clock gating, because of the gated engine's detailed route), and the calibration bench's
 transistor rows added about 10 CPU-minutes. A 2-core machine needs about 100 minutes. The budget is
 listed as open in `signoff/pending` (`ci_cpu_budget`). The run before it, at fb3573c, took 47
-minutes and 184 CPU-minutes while a second flow shared the machine for its first 20 minutes.
+minutes and 184 CPU-minutes while a second flow shared the machine for its first 20 minutes. Commit
+d361a90, which makes the calibration bench fail when corrected words do not follow the column, was not
+run through the whole of CI: its unit tests pass, and `signoff sim signoff/column.toml calibration
+--corner tt` gave the same four rows as the CI run.
 Outside CI, the crossing runs (`make crossings` at commit 9ed43d8,
 OTA and array extracted) read every row without error. They miss the power limit at three crossings
 at code 2 and the S/H's own supply step at one, as the design notes record. Column power at tt moves from
